@@ -1,7 +1,6 @@
 * banos preamplifier common-mode loop gain by tian's injection, tracking and decisions
 
 .include ../blocks/bpswitch.sp
-.include ../blocks/preamp.sp
 .include ../blocks/latch.sp
 .include ../blocks/bias.sp
 

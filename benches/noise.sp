@@ -1,7 +1,6 @@
 * banos comparator input noise in the decision state, an estimate from .noise
 
 .include ../blocks/bpswitch.sp
-.include ../blocks/preamp.sp
 .include ../blocks/latch.sp
 .include ../blocks/bias.sp
 

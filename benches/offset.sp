@@ -1,7 +1,6 @@
 * banos comparator offset after cancellation, one mismatch sample
 
 .include ../blocks/bpswitch.sp
-.include ../blocks/preamp.sp
 .include ../blocks/latch.sp
 .include ../blocks/bias.sp
 .include ../blocks/comparator.sp

@@ -1,7 +1,6 @@
 * banos preamplifier start-up from every node at 0 v, reset held, fast and slow supply ramps
 
 .include ../blocks/bpswitch.sp
-.include ../blocks/preamp.sp
 .include ../blocks/latch.sp
 .include ../blocks/bias.sp
 .include ../blocks/comparator.sp
@@ -33,7 +32,7 @@ xcdp topp botp cap_cmim w=46u l=46u
 xcdn topn botn cap_cmim w=46u l=46u
 
 xbias pbias vlcm vdd 0 bias
-xcmp topp topn az az az strobe dec valid pbias vlcm vdd 0 comparator
+xcmp topp topn az az az strobe dec valid cm1 cm1 cm2 cm2 pbias vlcm vdd 0 comparator
 
 * one mirror unit reads the reference current
 xprobe probe pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -45,8 +44,8 @@ set mirror_units = 3
 
 * the conducting operating point, every supply at its final value
 op
-let cm1_on = v(xcmp.cm1)
-let cm2_on = v(xcmp.cm2)
+let cm1_on = v(cm1)
+let cm2_on = v(cm2)
 let bias_on_ua = i(vprobe) * $mirror_units * 1e6
 print cm1_on cm2_on bias_on_ua
 set cm1_on = $&cm1_on
@@ -57,8 +56,8 @@ set cm2_on = $&cm2_on
 alterparam ramp = 100n
 reset
 tran 0.5n 2.1u uic
-let error1 = abs(v(xcmp.cm1) - $cm1_on)
-let error2 = abs(v(xcmp.cm2) - $cm2_on)
+let error1 = abs(v(cm1) - $cm1_on)
+let error2 = abs(v(cm2) - $cm2_on)
 let reference = i(vprobe) * $mirror_units * 1e6
 let end = length(time) - 1
 let level90 = 0.9 * v(vdd)[end]
@@ -79,8 +78,8 @@ set started_fast = $&started
 alterparam ramp = 1m
 reset
 tran 50n 1.002m uic
-let error1 = abs(v(xcmp.cm1) - $cm1_on)
-let error2 = abs(v(xcmp.cm2) - $cm2_on)
+let error1 = abs(v(cm1) - $cm1_on)
+let error2 = abs(v(cm2) - $cm2_on)
 let reference = i(vprobe) * $mirror_units * 1e6
 let end = length(time) - 1
 let ramp_end = 1m

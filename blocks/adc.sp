@@ -6,7 +6,7 @@
 xsar clk rst_n dec tg az0 az1 az2 vcmen strobe hi_8 hi_7 hi_6 hi_5 hi_4 hi_3 hi_2 hi_1 hi_0 lo_8 lo_7 lo_6 lo_5 lo_4 lo_3 lo_2 lo_1 lo_0 code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 eoc vdd vss sar_ctrl
 xbias pbias vlcm vdd vss bias
 * dec high when vinp - vinn is above the dac level, so the negative top plate goes first
-xcmp topn topp az0 az1 az2 strobe dec valid pbias vlcm vdd vss comparator
+xcmp topn topp az0 az1 az2 strobe dec valid cm1 cm1 cm2 cm2 pbias vlcm vdd vss comparator
 
 * capacitor arrays
 xdacp topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd vss cdac

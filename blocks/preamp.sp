@@ -24,10 +24,4 @@ xrn outn cm vss rppd w=0.5u l={rl} b=0
 xccp outp cm cap_cmim w={cw} l={cw}
 xccn outn cm cap_cmim w={cw} l={cw}
 
-* wire loads
-xwop outp vss cparasitic c=4f
-xwon outn vss cparasitic c=4f
-xwsn sn vss cparasitic c=3f
-xwsp sp vss cparasitic c=3f
-xwcm cm vss cparasitic c=2f
 .ends preamp
