@@ -3,8 +3,9 @@
 .include ../blocks/bpswitch.sp
 .include ../blocks/latch.sp
 .include ../blocks/bias.sp
+.include ../blocks/comparator.sp
 
-.param tv1=0 ti1=0 tv2=0 ti2=0 track=1
+.param tv1=0 ti1=0 tv2=0 ti2=0 track=1 topbias=0.4 kac=0
 
 * supplies, references and the tracked input through their bench impedances
 vdd vdd 0 {vdd}
@@ -12,22 +13,38 @@ vrp vrefp_s 0 {vrefp}
 rrp vrefp_s vrefp 50
 vrn vrefn_s 0 {vrefn}
 rrn vrefn_s vrefn 50
-vcs vcm_s 0 {vcm}
+vcs vcm_s 0 dc {vcm} ac {kac}
 rcs vcm_s vcm 50
 vip vinp_s 0 0.6
 rip vinp_s vinp 1k
 vin vinn_s 0 0.6
 rin vinn_s vinn 1k
 
-* phases held at tracking or at decisions, the open switches leaking only
+* tracking: tg, az0, az1 and az2 on. decisions: bottom plates at vcm, az0 and az2 open
 vtr tg_s 0 {track*vdd}
 rtr tg_s tg 50
 vdc vcmen_s 0 {(1-track)*vdd}
 rdc vcmen_s vcmen 50
-vaz az_s 0 {track*vdd}
-raz az_s az 50
-vazb azb_s 0 {(1-track)*vdd}
-razb azb_s azb 50
+vaz0 az0_s 0 {track*vdd}
+raz0 az0_s az0 50
+vaz1 az1_s 0 {track*vdd}
+raz1 az1_s az1 {50 + (1-track)*1e12}
+vaz2 az2_s 0 {track*vdd}
+raz2 az2_s az2 50
+vstb strobe_s 0 0
+rstb strobe_s strobe 50
+
+* in decisions az1 is gated by a diode replica carrying 30 nA from cm2, about 1 megohm to its own cm node
+iw2 vdd weak2 {(1-track)*30n}
+xr2 weak2 weak2 cm2 0 sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+rrep weak2 az1 {50 + track*1e12}
+
+* in decisions the floating top plates are held where the converter has them, k (vcm - 0.6) off preamp1's
+* cm, by 1 megohm from a bench source, so that each loop is linearised at its real bias; the tie corners at
+* 50 khz with the dac and carries no part of either cm loop
+vtb topbias_s 0 {topbias}
+rtbp topbias_s topp {1meg + track*1e12}
+rtbn topbias_s topn {1meg + track*1e12}
 
 * dac of each side as one 512-unit capacitor behind its switches
 xswp botp vinp vcm vrefp vrefn tg vcmen 0 0 vdd 0 bpswitch wt=512
@@ -37,35 +54,58 @@ xcdn topn botn cap_cmim w=46u l=46u
 xwtp topp 0 cparasitic c=60f
 xwtn topn 0 cparasitic c=60f
 
-* the comparator's front end with each cmfb node split by a probe: resistor midpoint to tail gate
+* each loop broken between its resistor midpoint (cm) and its nmos tail gate (cmt)
 xbias pbias vlcm vdd 0 bias
-xs0p topp az gate1 0 sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xs0n topn az gate1 0 sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpre1 topp topn o1p o1n mid1 gate1 pbias vdd 0 preamp ngn=30 ngp=45 ngt=38 ngc=12 rl=12u cw=14u
-vt1 gate1 mid1 dc 0 ac {tv1}
-it1 0 mid1 dc 0 ac {ti1}
-xc1p o1p i2p cap_cmim w=33u l=33u
-xc1n o1n i2n cap_cmim w=33u l=33u
-xs1p i2p az gate2 0 sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xs1n i2n az gate2 0 sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpre2 i2p i2n o2p o2n mid2 gate2 pbias vdd 0 preamp ngn=10 ngp=15 ngt=13 ngc=4 rl=24u cw=10u
-vt2 gate2 mid2 dc 0 ac {tv2}
-it2 0 mid2 dc 0 ac {ti2}
-xc2p o2p lp cap_cmim w=10u l=10u
-xc2n o2n ln cap_cmim w=10u l=10u
-xs2pn lp az vlcm 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xs2pp lp azb vlcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xs2nn ln az vlcm 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xs2np ln azb vlcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-vstb strobe 0 0
-xlat lp ln strobe dec valid vdd 0 latch
-xwg1 gate1 0 cparasitic c=3f
-xwg2 gate2 0 cparasitic c=3f
-xwi2p i2p 0 cparasitic c=3f
-xwi2n i2n 0 cparasitic c=3f
+xcmp topp topn az0 az1 az2 strobe dec valid cm1 tail1 cm2 tail2 pbias vlcm vdd 0 comparator
+vt1 tail1 cm1 dc 0 ac {tv1}
+it1 0 cm1 dc 0 ac {ti1}
+vt2 tail2 cm2 dc 0 ac {tv2}
+it2 0 cm2 dc 0 ac {ti2}
+xff q qn strobe dec vdd vdd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
+
+* top-plate coupling k, from the bottom plates to the top plates in the decision state
+alterparam track = 0
+reset
+op
+let cm1_now = v(cm1)
+let vcm_now = v(vcm)
+set cm1_now = $&cm1_now
+set vcm_now = $&vcm_now
+alterparam topbias = $cm1_now
+alterparam kac = 1
+reset
+ac lin 1 10meg 10meg
+let k_top = mag((v(topp) + v(topn)) / 2)
+set k_top = $&k_top
+alterparam kac = 0
+
+* the top-plate bias follows preamp1's cm, which moves a little with it: two passes
+repeat 2
+  let shift = $k_top * ($vcm_now - 0.6)
+  let topbias = $cm1_now + shift
+  set topbias = $&topbias
+  alterparam topbias = $topbias
+  reset
+  op
+  let cm1_now = v(cm1)
+  set cm1_now = $&cm1_now
+end
+let shift_mv = 1000 * $k_top * ($vcm_now - 0.6)
+let top_bias_error_mv = 1000 * ((v(topp) + v(topn)) / 2 - v(cm1)) - shift_mv
+let stage2_bias_error_mv = 1000 * ((v(xcmp.i2p) + v(xcmp.i2n)) / 2 - v(cm2))
+let out1_cm = (v(xcmp.o1p) + v(xcmp.o1n)) / 2
+let out2_cm = (v(xcmp.o2p) + v(xcmp.o2n)) / 2
+let k_top = $k_top
+print k_top shift_mv top_bias_error_mv stage2_bias_error_mv out1_cm out2_cm
+
+* the decision-state operating point must be a true dc solution: from it, with every source held, no node moves
+tran 0.5n 200n
+let moved = max(max(abs(v(cm1)[length(time) - 1] - v(cm1)[0]), abs(v(cm2)[length(time) - 1] - v(cm2)[0])), abs(v(xcmp.o1p)[length(time) - 1] - v(xcmp.o1p)[0]))
+let op_moved_mv = 1000 * max(moved, abs(v(xcmp.o2p)[length(time) - 1] - v(xcmp.o2p)[0]))
+set op_moved_mv = $&op_moved_mv
 
 * each loop: a voltage run and a current run, then T = -h zl / (zl + zs) from the two
 foreach mode 1 0
@@ -81,11 +121,11 @@ foreach mode 1 0
     reset
     ac dec 20 1k 10g
     set current_run = $curplot
-    let va1 = {$voltage_run}.v(mid$stage)
-    let vb1 = {$voltage_run}.v(gate$stage)
+    let va1 = {$voltage_run}.v(cm$stage)
+    let vb1 = {$voltage_run}.v(tail$stage)
     let is1 = -{$voltage_run}.i(vt$stage)
-    let va2 = {$current_run}.v(mid$stage)
-    let vb2 = {$current_run}.v(gate$stage)
+    let va2 = {$current_run}.v(cm$stage)
+    let vb2 = {$current_run}.v(tail$stage)
     let is2 = -{$current_run}.i(vt$stage)
     let zl = vb1 / is1
     let det = vb1 * (1 - is2) + is1 * vb2
@@ -95,9 +135,15 @@ foreach mode 1 0
     let loop_db = db(loop)
     let loop_phase = 180 / pi * cph(loop)
     meas ac dc_gain_db find loop_db at=10k
+    let loop_real = real(loop)
+    meas ac dc_real find loop_real at=10k
     meas ac unity when loop_db=0 fall=1
     meas ac phase_at_unity find loop_phase at=unity
     let margin = 180 + phase_at_unity
+    * a loop whose low-frequency gain is not positive is positive feedback, whatever its margin
+    if dc_real le 0
+      let margin = -180
+    end
     set margin_$mode$stage = $&margin
     set gain_$mode$stage = $&dc_gain_db
     alterparam tv$stage = 0
@@ -109,8 +155,15 @@ let pm_track2 = $margin_12
 let pm_decide1 = $margin_01
 let pm_decide2 = $margin_02
 let gain_track1_db = $gain_11
+let gain_track2_db = $gain_12
 let gain_decide1_db = $gain_01
+let gain_decide2_db = $gain_02
 let phase_margin_deg = min(min(pm_track1, pm_track2), min(pm_decide1, pm_decide2))
-print pm_track1 pm_track2 pm_decide1 pm_decide2 gain_track1_db gain_decide1_db phase_margin_deg
+let op_moved_mv = $op_moved_mv
+if op_moved_mv ge 1
+  echo "decision-state operating point not settled"
+  let phase_margin_deg = -180
+end
+print op_moved_mv pm_track1 pm_track2 pm_decide1 pm_decide2 gain_track1_db gain_track2_db gain_decide1_db gain_decide2_db phase_margin_deg
 .endc
 .end

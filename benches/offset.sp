@@ -5,8 +5,7 @@
 .include ../blocks/bias.sp
 .include ../blocks/comparator.sp
 
-.param vx=0
-.param cm_in=0.6
+.param vx=0 dv=0 tstrobe=175n
 
 * supplies and references through their bench impedances
 vdd vdd 0 {vdd}
@@ -16,15 +15,15 @@ vrn vrefn_s 0 {vrefn}
 rrn vrefn_s vrefn 50
 
 * input at 0.6 v common mode and zero difference, 1 kohm a side
-vip vinp_s 0 {cm_in}
+vip vinp_s 0 0.6
 rip vinp_s vinp 1k
-vin vinn_s 0 {cm_in}
+vin vinn_s 0 0.6
 rin vinn_s vinn 1k
 
-* vcm of each side carries half the test difference vx
-vcp vcmp_s 0 {vcm+vx/2}
+* vcm of each side carries half the test difference vx, and a step dv at 175 ns for the recovery frame
+vcp vcmp_s 0 pwl(0 {vcm+vx/2} 175n {vcm+vx/2} 175.2n {vcm+vx/2+dv/2})
 rcp vcmp_s vcmp 50
-vcn vcmn_s 0 {vcm-vx/2}
+vcn vcmn_s 0 pwl(0 {vcm-vx/2} 175n {vcm-vx/2} 175.2n {vcm-vx/2-dv/2})
 rcn vcmn_s vcmn 50
 
 * frame phases, 20 mhz, edge 6 at 50 ns: az1, az2, az0, tg, vcm, then one strobe
@@ -33,7 +32,7 @@ vaz2 az2_s 0 pwl(0 {vdd} 75n {vdd} 75.2n 0)
 vaz0 az0_s 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 vtg tg_s 0 pwl(0 {vdd} 125n {vdd} 125.2n 0)
 vvcm vcmen_s 0 pwl(0 0 150n 0 150.2n {vdd})
-vstr strobe_s 0 pwl(0 0 175n 0 175.2n {vdd} 200n {vdd} 200.2n 0)
+vstr strobe_s 0 pwl(0 0 {tstrobe} 0 {tstrobe+0.2n} {vdd} {tstrobe+25n} {vdd} {tstrobe+25.2n} 0)
 ra1 az1_s az1 50
 ra2 az2_s az2 50
 ra0 az0_s az0 50
@@ -49,14 +48,18 @@ xcdn topn botn cap_cmim w=46u l=46u
 xwtp topp 0 cparasitic c=60f
 xwtn topn 0 cparasitic c=60f
 
-* comparator with its own bias, decision loaded by a flip-flop
+* comparator with its own bias, both cmfb loops closed, decision loaded by a flip-flop
 xbias pbias vlcm vdd 0 bias
-xcmp topp topn az0 az1 az2 strobe dec valid pbias vlcm vdd 0 comparator
+xcmp topp topn az0 az1 az2 strobe dec valid cm1 cm1 cm2 cm2 pbias vlcm vdd 0 comparator
 xff q qn strobe dec vdd vdd 0 sg13g2_dfrbp_1
+
+* the sr latch holding dec starts low, not at its metastable point
+.nodeset v(dec)=0
 
 .control
 set num_threads=1
-save v(dec) v(topp) v(topn) v(xcmp.o1p) v(xcmp.o1n) v(xcmp.o2p) v(xcmp.o2n) v(xcmp.lp) v(xcmp.ln) v(xcmp.cm1) v(xcmp.cm2)
+set lsb = 1.171875e-3
+save v(dec) v(valid) v(topp) v(topn) v(cm1) v(cm2) v(xcmp.o1p) v(xcmp.o1n) v(xcmp.o2p) v(xcmp.o2n) v(xcmp.lp) v(xcmp.ln)
 
 * two frames 1 mV apart give the gains, the stored offsets and a first estimate of the trip point
 alterparam vx = 0
@@ -66,6 +69,24 @@ let top = v(topp) - v(topn)
 let out1 = v(xcmp.o1p) - v(xcmp.o1n)
 let out2 = v(xcmp.o2p) - v(xcmp.o2n)
 let latch_in = v(xcmp.lp) - v(xcmp.ln)
+
+* the frame starts from the operating point with every phase held, so no node may move before az1 opens;
+* a point that ngspice's transient fallback left unsettled, or a latch left metastable, shows here
+meas tran cm1_start find v(cm1) at=0
+meas tran cm1_late find v(cm1) at=45n
+meas tran cm2_start find v(cm2) at=0
+meas tran cm2_late find v(cm2) at=45n
+meas tran out1_start find out1 at=0
+meas tran out1_late find out1 at=45n
+meas tran out2_start find out2 at=0
+meas tran out2_late find out2 at=45n
+meas tran dec_start find v(dec) at=0
+meas tran dec_late find v(dec) at=45n
+let op_moved_mv = 1000 * max(max(abs(cm1_late - cm1_start), abs(cm2_late - cm2_start)), max(abs(out1_late - out1_start), abs(out2_late - out2_start)))
+let dec_moved_mv = 1000 * abs(dec_late - dec_start)
+set op_moved_mv = $&op_moved_mv
+set dec_moved_mv = $&dec_moved_mv
+
 meas tran top_below find top at=174n
 meas tran out1_below find out1 at=174n
 meas tran out2_below find out2 at=174n
@@ -90,40 +111,104 @@ set top_above = $&top_above
 set out1_above = $&out1_above
 set out2_above = $&out2_above
 set latch_above = $&latch_above
-meas tran stored1 find out1 at=49n
-meas tran stored2 find out2 at=74n
-meas tran cm1 find v(xcmp.cm1) at=49n
-meas tran cm2 find v(xcmp.cm2) at=49n
-meas tran cm_top find v(topp) at=174n
-let gain_1 = ($out1_above - $out1_below) / 1m
-let gain_2 = ($out2_above - $out2_below) / 1m
-let g = ($latch_above - $latch_below) / 1m
-let gain_top = ($top_above - $top_below) / 1m
-let raw_mv = 1000 * (stored1 / gain_1 + stored2 / gain_2)
-let estimate = -$latch_below / g
-print raw_mv g gain_top gain_1 gain_2
-let low = estimate - 2m
-let high = estimate + 2m
-set estimate = $&estimate
-set low = $&low
-set high = $&high
+meas tran valid_second find v(valid) at=199n
+set valid_second = $&valid_second
 
-* successive approximation on vx around the estimate, a fresh frame for each strobe
-repeat 8
-  let mid = ( $low + $high ) / 2
-  set mid = $&mid
-  alterparam vx = $mid
-  reset
-  tran 0.5n 202n
-  meas tran decided find v(dec) at=199n
-  if decided > vdd / 2
-    set high = $mid
-  else
-    set low = $mid
+* a latch that raised no valid at a 1 mV input is dead: no figure follows, and the other frames are spared
+if $valid_second lt 0.5
+  echo "the latch gave no decision at a 1 mV input"
+  let residual_mv = 1000
+  let raw_mv = 1000
+  print residual_mv raw_mv
+else
+
+  * stored output offsets, each just before its own storage switch opens
+  meas tran stored1 find out1 at=49n
+  meas tran stored2 find out2 at=74n
+  set stored1 = $&stored1
+  set stored2 = $&stored2
+
+  * gain from the bottom-plate difference to the top plates, each stage output and the latch input
+  let gain_top = ($top_above - $top_below) / 1m
+  let gain_1 = ($out1_above - $out1_below) / 1m
+  let gain_2 = ($out2_above - $out2_below) / 1m
+  let g = ($latch_above - $latch_below) / 1m
+  set gain_top = $&gain_top
+  set gain_1 = $&gain_1
+  set gain_2 = $&gain_2
+  set g = $&g
+  let estimate = -$latch_below / $g
+  let low = estimate - 2m
+  let high = estimate + 2m
+  set estimate = $&estimate
+  set low = $&low
+  set high = $&high
+  set low_bound = $&low
+  set high_bound = $&high
+
+  * successive approximation on vx around the estimate, a fresh frame for each strobe
+  repeat 8
+    let mid = ( $low + $high ) / 2
+    set mid = $&mid
+    alterparam vx = $mid
+    reset
+    tran 0.5n 202n
+    meas tran decided find v(dec) at=199n
+    let latch_in = v(xcmp.lp) - v(xcmp.ln)
+    meas tran latch_at_trip find latch_in at=174n
+    set latch_at_trip = $&latch_at_trip
+    if decided > vdd / 2
+      set high = $mid
+    else
+      set low = $mid
+    end
   end
+
+  * recovery: a 300 mV top-plate residue, then a step to 0.25 lsb on the other side of the trip point
+  let overload = $estimate + 0.3 / $gain_top
+  let target = ( $low + $high ) / 2 - 0.25 * $lsb
+  let step = target - overload
+  set overload = $&overload
+  set step = $&step
+  alterparam vx = $overload
+  alterparam dv = $step
+  alterparam tstrobe = 1u
+  reset
+  tran 0.2n 216n
+  let referred = (v(xcmp.lp) - v(xcmp.ln)) / $g
+  meas tran referred_end find referred at=215n
+  let error_lsb = abs(referred - referred_end) / $lsb
+  meas tran recovered when error_lsb=0.25 cross=last
+  let recovery_ns = 1e9 * (recovered - 175e-9)
+  alterparam dv = 0
+  alterparam tstrobe = 175n
+
+  * a search that never flipped ends on a bound: that is a dead or stuck comparator, not an offset
+  let flipped = ($low gt $low_bound) * ($high lt $high_bound)
+  let residual_mv = 500 * ( $low + $high )
+  let search_mv = 1000 * ( ( $low + $high ) / 2 - $estimate )
+  let settled = ($op_moved_mv lt 1) * ($dec_moved_mv lt 100)
+
+  * offset before cancellation: each stored offset and the latch's own offset over the gain in front of it
+  let raw_mv = 1000 * ($latch_at_trip / $g - $stored1 / $gain_1 - $stored2 / $gain_2)
+  let stage1_mv = 1000 * $stored1 / $gain_1
+  let stage2_mv = 1000 * $stored2 / $gain_2
+  let latch_mv = 1000 * $latch_at_trip / $g
+
+  if flipped lt 0.5
+    echo "search never flipped: the decision stayed the same across the whole 4 mV window"
+    let residual_mv = 1000
+  end
+  if settled lt 0.5
+    echo "operating point not settled: a node moved before the first phase"
+    let residual_mv = 1000
+  end
+  let op_moved_mv = $op_moved_mv
+  let g = $g
+  let gain_top = $gain_top
+  let gain_1 = $gain_1
+  let gain_2 = $gain_2
+  print residual_mv search_mv raw_mv stage1_mv stage2_mv latch_mv g gain_top gain_1 gain_2 recovery_ns op_moved_mv flipped
 end
-let residual_mv = 500 * ( $low + $high )
-let search_mv = 1000 * ( ( $low + $high ) / 2 - $estimate )
-print residual_mv search_mv
 .endc
 .end

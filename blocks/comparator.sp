@@ -11,6 +11,7 @@ xs0n inn az0 cm1 vss sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 xpre1 inp inn o1p o1n cm1 cm1t pbias vdd vss preamp ngn=30 ngp=44 ngt=38 ngc=12 rl=12u cw=14u
 
 * cos1, 1.63 pF a side in 8 units of a 4 x 4 common-centroid array: at least 4 times preamp2's miller input
+* top plates on the preamp1 side: the kit's series resistor node on a floating input defeats the operating point
 xc1p1 o1p i2p cap_cmim w=11.6u l=11.6u
 xc1p2 o1p i2p cap_cmim w=11.6u l=11.6u
 xc1p3 o1p i2p cap_cmim w=11.6u l=11.6u
@@ -32,10 +33,11 @@ xc1n8 o1n i2n cap_cmim w=11.6u l=11.6u
 xs1p i2p az1 cm2 vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xs1n i2n az1 cm2 vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* preamp2, 30 uA at tt from 13 mirror units: a third of preamp1's width keeps its miller input small against cos1
-xpre2 i2p i2n o2p o2n cm2 cm2t pbias vdd vss preamp ngn=10 ngp=14 ngt=13 ngc=4 rl=24u cw=10u
+* preamp2, 30 uA at tt from 13 mirror units: a third of preamp1's width keeps its miller input small against cos1,
+* 26 um loads keep the gate-to-gate gain above 30 at ff
+xpre2 i2p i2n o2p o2n cm2 cm2t pbias vdd vss preamp ngn=10 ngp=14 ngt=13 ngc=4 rl=26u cw=10u
 
-* cos2, 149 fF a side in 2 units, cross-quad: at least 5 times the latch input
+* cos2, 149 fF a side in 2 units, cross-quad, top plates on the preamp2 side: at least 5 times the latch input
 xc2p1 o2p lp cap_cmim w=7u l=7u
 xc2p2 o2p lp cap_cmim w=7u l=7u
 xc2n1 o2n ln cap_cmim w=7u l=7u
