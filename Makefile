@@ -2,8 +2,9 @@ PYTHON ?= python3
 CORNER ?= tt_1p20V_27C
 VIN ?= 0.1
 CONFIG ?= signoff/banos.toml
+CONFIGS = signoff/banos.toml signoff/comparator.toml
 
-.PHONY: all rtl layout convert pytest signoff check clean
+.PHONY: all rtl layout rules convert pytest signoff check clean crossings offset-seed
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
@@ -24,13 +25,43 @@ build/layout/comparator.gds build/layout/latch.gds: layout/comparator.py layout/
 convert: rtl
 	signoff sim $(CONFIG) adc --corner $(CORNER) --at vin=$(VIN)
 
+# each block's shortest bench at the crossings of the ranges, once outside ci; one bench a job, since
+# runs of one bench share a folder
+CROSSINGS = ss_1p08V_m20C ff_1p08V_85C ss_1p08V_m20C_bcs ff_1p32V_85C_wcs
+CROSSING_BENCHES = latch startup offset cmfb noise adc
+
+crossings: $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))
+	cat $^ | grep '^row ' > build/crossings/summary.txt; cat build/crossings/summary.txt
+
+build/crossings/%.txt: rtl
+	mkdir -p build/crossings
+	rm -f $@.part
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $* --corner $$corner --samples 0 $(if $(filter adc,$*),--at vin=0.2587) >> $@.part 2>&1 \
+	    || echo "row $*: run failed at $$corner" >> $@.part; \
+	done
+	mv $@.part $@
+
+# the offset rows again with 60 samples of another draw, once outside ci
+offset-seed: rtl layout
+	mkdir -p build/offset-seed
+	signoff sim $(CONFIG) offset --samples 60 --seed 7 --out build/offset-seed/signoff > build/offset-seed/run.txt 2>&1 \
+	  || echo "offset-seed: the run failed" >> build/offset-seed/run.txt
+	grep '^row ' build/offset-seed/run.txt
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# the kit's lu.b and wide-metal spacing, measured again by the project's own script
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/latch.gds --top latch
+	$(PYTHON) layout/rules.py build/layout/comparator.gds --top comparator
 
-check: pytest signoff
+# every configuration runs even when one fails, so that each verdict is printed
+signoff: rtl layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: pytest rules signoff
 
 clean:
 	rm -rf build

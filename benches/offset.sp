@@ -14,6 +14,11 @@ rrp vrefp_s vrefp 50
 vrn vrefn_s 0 {vrefn}
 rrn vrefn_s vrefn 50
 
+* pad and esd capacitance of the reference pins: a pin of 50 ohm and a few femtofarad of junction made
+* 2 of 30 recovery frames at ss abort with a timestep too small at vrefp
+xpadp vrefp 0 cparasitic c=200f
+xpadn vrefn 0 cparasitic c=200f
+
 * input at 0.6 v common mode and zero difference, 1 kohm a side
 vip vinp_s 0 0.6
 rip vinp_s vinp 1k

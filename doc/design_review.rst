@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, and a second reading of the plan and the
 specification followed. Each finding below gives the failing case, its severity, the fix, and the
 bench or run that covers it. Findings R1 to R5 are serious. C1 to C5 come from the second reading.
+V1 to V10 and H1 come from the review of the first cut on the schematic, and D1 to D4 from the review
+of the plan for the drawn comparator core.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +112,96 @@ bench or run that covers it. Findings R1 to R5 are serious. C1 to C5 come from t
      - serious
      - Runs of the adc bench at ss_1p08V_m20C 1.5 LSB either side of +0.3 and -0.3 V, held to 2 LSB.
      - the project's own row codes_overload (adc bench at -0.3018, -0.2982, 0.2982 and 0.3018 V).
+   * - V1
+     - The noise bench ran preamplifier copies with 72 and 24 tail units where the comparator has 38 and
+       13. With the product's sizes the gain G to the latch was 29.5 at ff, under the budget's 30.
+     - serious
+     - No bench repeats a block's devices. The comparator brings cm1, cm1t, cm2 and cm2t out as pins that
+       the level above joins, and the offset, noise, cmfb and start-up benches instantiate the comparator
+       cell. Preamp2's load resistors are 26 um long (24 um before), which gives G of 31.2 at ff.
+     - offset bench (g at every corner); noise, cmfb and startup benches on the comparator cell.
+   * - V2
+     - The noise row held the preamplifier chain alone.
+     - minor
+     - The noise bench holds a latch cell of its own in evaluation at its balanced point, driven at its
+       inputs from vlcm. Its input noise from .noise over the chain's band is divided by G and added.
+     - noise bench (latch_own_uv, latch_term_uv, input_uv).
+   * - V3
+     - The latch's output inverters were static.
+     - serious
+     - Dynamic output inverters: a device on the strobe resets each set line, and in evaluation the line
+       is an inverter of its latch node with a weak pull-down.
+     - latch bench at 1 and 0.2 mV of both signs, in reset and through tracking cycles with no strobe.
+   * - V4
+     - The latch bench decided at 0.47 V of input common mode from a stand-in diode, while the bias
+       block gave 0.76 to 0.96 V.
+     - serious
+     - The vlcm diode has the latch pair's 1 um length. The latch bench takes vlcm from the bias cell
+       through a transmission gate of az2's size.
+     - latch bench (decision_time, vlcm printed).
+   * - V5
+     - The offset search passed with a dead latch, since every sample landed at the estimate plus or
+       minus 1.99 mV.
+     - serious
+     - A search that never flips, ends on a bound or meets a latch with no valid at a 1 mV input prints
+       a residual of 1000 mV. A planted fault in blocks/latch.sp must fail offset_residual.
+     - offset bench; the [[fault]] entry on the latch.
+   * - V6
+     - The cmfb bench's decision state left the top plates and preamp2's inputs floating in .op.
+     - serious
+     - In decisions az1 is gated by a 30 nA replica from cm2 and the top plates are held by 1 Mohm at
+       k (vcm - 0.6) from preamp1's cm, with k measured in the same state. Each stage's bias error is
+       printed. A loop whose gain at 10 kHz is not positive reads as a margin of -180 degrees.
+     - cmfb bench (cmfb_phase_margin, top_bias_error_mv, stage2_bias_error_mv).
+   * - V7
+     - After the MSB overload a residue of 0.25 LSB must resolve within 25 ns, which codes_overload at
+       1.5 LSB cannot see.
+     - serious
+     - The project's own row codes_recovery at ss_1p08V_m20C, vin = -0.299707 and 0.299707 V, held to
+       0.5 LSB. The offset bench prints the recovery from a 300 mV top-plate residue.
+     - codes_recovery; offset bench (recovery_ns).
+   * - V8
+     - The raw offset left out the latch.
+     - minor
+     - Each stored output offset is divided by the gain from the comparator input to that output, and the
+       latch's input at the trip point by G.
+     - offset bench (offset_raw, with stage1_mv, stage2_mv and latch_mv).
+   * - V9
+     - The power figure counted a sinking reference as negative power and left out the clock net.
+     - minor
+     - Each source's power is printed. A source that takes power in counts as a cost.
+     - adc bench through measure.frame.
+   * - V10
+     - The offset and cmfb operating points converged only by the transient fallback.
+     - minor
+     - Each bench starts its transient, or a check transient, from the .op with every source held and
+       fails when a watched node moves by 1 mV or more. The SR latch holding dec starts from a nodeset.
+     - offset bench (op_moved_mv), cmfb and noise benches (op_moved_mv).
+   * - H1
+     - A whole-ADC frame at tt with vin = -0.58 mV aborted with 'Timestep too small' at vrefp, 50 ns
+       after eoc.
+     - serious
+     - See the failure note on the frame abort.
+     - adc bench; make midscale (eight inputs within 2 LSB of mid-scale at tt).
+   * - D1
+     - A latch pair of two fingers a side on shared diffusion gives one side two drain strips and the
+       other one.
+     - serious
+     - Each side of the latch pair has four fingers in drain-sharing pairs, placed ABBA by pair.
+     - latch bench on the extracted latch, both signs.
+   * - D2
+     - Magic writes one device per finger, which may double the offset sample.
+     - serious against the aim
+     - CI time measured on the extracted core; the README gives it.
+     - CI wall time in the README.
+   * - D3
+     - A mirrored row needs an even finger count a side: preamp1's pmos had 45 and preamp2's 15.
+     - serious
+     - 44 and 14 fingers. G and the cm levels at ss were checked again.
+     - offset bench (g), noise bench (cm_stage1, cm_stage2).
+   * - D4
+     - With set lines driven only by their pmos in evaluation, a slow decision can leave the losing line
+       at mid-level.
+     - moderate
+     - In evaluation each set line is driven to a rail by a pull-down on its own latch node.
+     - latch bench at 0.2 mV at ss_1p08V_m20C.

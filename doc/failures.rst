@@ -81,3 +81,45 @@ The latch was sized for a common mode of about 0.48 V at ss 1.08 V -20 C, 150 mV
 1 um input pair, while the bias block's vlcm diode has the 0.13 um length and gives 0.68 V there. The latch
 decides in 2.3 ns at the higher level too, so the ADC works, but preamp2's saturated swing on Cos2 then
 reaches nearer the supply. The vlcm diode is to be lengthened to 1 um to match the pair.
+
+Storage capacitors turned round
+-------------------------------
+Cos1 and Cos2 were turned round so that their top plates faced preamp2's inputs and the latch inputs,
+to keep the bottom plate's substrate capacitance off those nodes. The noise bench's operating point then
+failed in every gmin and source stepping and was found only by the transient fallback, with the top plates
+109 mV off preamp1's trip point. The kit's cap_cmim puts its 55 mohm series resistor and inner node on the
+top-plate terminal, and that pair of nodes on an input with no other dc path leaves Newton's matrix close
+to singular. The top plates face the preamplifier outputs again. Metal5's substrate capacitance is about 1 %
+of Cos1, so the divider is nearly unchanged.
+
+Latch noise referred through the chain
+--------------------------------------
+The first latch term came from a second .noise with the comparator's own latch strobed, referred to the
+comparator input. It read 531 uV, since the latch's wide-band noise was divided by the chain's gain, which
+falls above its 47 MHz band, and integrated to ten times that band. The latch inputs also sat at 0.82 V on
+junction leakage, far from vlcm. The bench now holds a latch cell of its own, driven at its inputs from
+vlcm, takes that latch's input noise over the same band and divides it by the mid-band G.
+
+Gate-to-gate gain under 30 at ff
+--------------------------------
+With the even finger counts (44 and 14 pmos fingers a side) the offset bench gave G = 29.5 at ff, under the
+budget's 30. Preamp2's load resistors went from 24 to 26 um, which gives 31.2 at ff and 37 at ss.
+
+Offset bench start at ff
+------------------------
+At ff the SR latch holding dec came out of the operating point at vdd/2, its metastable point, and the
+first frame at zero input gave no valid, because a mismatch-free comparator with no input stays balanced.
+dec now starts from a nodeset at 0 V, and the dead-latch check reads valid in the 1 mV frame.
+
+Figures lost between plots
+--------------------------
+The offset bench computed its pass flags in the plot of the last search frame and printed them after the
+recovery frame, whose transient made a new plot, so the vectors were gone and the run gave no value. The
+figures are now computed after the last transient.
+
+Reference pin abort in the offset bench
+---------------------------------------
+At ss_1p08V_m20C and vcm 0.65 V, 2 of 30 mismatch samples aborted with 'Timestep too small' at vrefp,
+1.3 ns after the recovery frame's 300 mV step. In that bench the reference switches are off, and vrefp was
+a node of 50 ohm and a few femtofarad of switch junction. The bench now gives each reference pin the
+200 fF of a pad with its esd devices, and sample 15 runs through with the same residual.
