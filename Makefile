@@ -4,7 +4,7 @@ VIN ?= 0.1
 CONFIG ?= signoff/banos.toml
 CONFIGS = signoff/banos.toml signoff/comparator.toml
 
-.PHONY: all rtl layout rules convert pytest signoff check clean crossings offset-seed
+.PHONY: all rtl layout extracted rules convert pytest signoff check clean crossings offset-seed
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
@@ -22,7 +22,14 @@ build/layout/comparator.gds build/layout/latch.gds: layout/comparator.py layout/
 	mkdir -p build/layout
 	$(KLAYOUT) -zz -r layout/comparator.py
 
-convert: rtl
+# the comparator's extraction with its parallel fingers merged, which the converter's benches simulate
+extracted: build/extracted/comparator.merged.spice
+
+build/extracted/comparator.merged.spice: build/layout/comparator.gds layout/merge_fingers.py
+	signoff extract signoff/comparator.toml comparator
+	$(PYTHON) layout/merge_fingers.py build/extracted/comparator.spice $@
+
+convert: rtl extracted
 	signoff sim $(CONFIG) adc --corner $(CORNER) --at vin=$(VIN)
 
 # each block's shortest bench at the crossings of the ranges, once outside ci; one bench a job, since
@@ -33,7 +40,7 @@ CROSSING_BENCHES = latch startup offset cmfb noise adc
 crossings: $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))
 	cat $^ | grep '^row ' > build/crossings/summary.txt; cat build/crossings/summary.txt
 
-build/crossings/%.txt: rtl
+build/crossings/%.txt: rtl layout extracted
 	mkdir -p build/crossings
 	rm -f $@.part
 	for corner in $(CROSSINGS); do \
@@ -43,7 +50,7 @@ build/crossings/%.txt: rtl
 	mv $@.part $@
 
 # the offset rows again with 60 samples of another draw, once outside ci
-offset-seed: rtl layout
+offset-seed: rtl layout extracted
 	mkdir -p build/offset-seed
 	signoff sim $(CONFIG) offset --samples 60 --seed 7 --out build/offset-seed/signoff > build/offset-seed/run.txt 2>&1 \
 	  || echo "offset-seed: the run failed" >> build/offset-seed/run.txt
@@ -58,10 +65,32 @@ rules: layout
 	$(PYTHON) layout/rules.py build/layout/comparator.gds --top comparator
 
 # every configuration runs even when one fails, so that each verdict is printed
-signoff: rtl layout
+signoff: rtl layout extracted
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: pytest rules signoff
 
 clean:
 	rm -rf build
+
+# long sweeps, recorded under build/ whether they pass or fail
+JOBS ?= 3
+MIDSCALE_VIN = -0.0022,-0.0015,-0.0009,-0.00058,-0.0002,0.0003,0.0011,0.0021
+LOCKED_VIN = -0.5213,-0.2602,0.0011,0.2587,0.5228
+
+.PHONY: midscale adc-vcm fullscale-step
+
+midscale: rtl layout extracted
+	mkdir -p build/midscale
+	signoff sim $(CONFIG) adc --corner tt_1p20V_27C --at vin=$(MIDSCALE_VIN) -j $(JOBS) --out build/midscale/runs > build/midscale/sim.txt 2>&1; \
+	status=$$?; $(PYTHON) -m measure.frame --collect build/midscale/runs > build/midscale.txt; cat build/midscale.txt; exit $$status
+
+adc-vcm: rtl layout extracted
+	mkdir -p build/adc-vcm
+	signoff sim $(CONFIG) adc --corner tt_1p20V_27C,ss_1p08V_m20C --at vin=$(LOCKED_VIN) --at vcm=0.55,0.65 -j $(JOBS) --out build/adc-vcm/runs > build/adc-vcm/sim.txt 2>&1; \
+	status=$$?; $(PYTHON) -m measure.frame --collect build/adc-vcm/runs > build/adc-vcm.txt; cat build/adc-vcm.txt; exit $$status
+
+fullscale-step: rtl layout extracted
+	mkdir -p build/fullscale-step
+	signoff sim $(CONFIG) adc_step --corner ss_1p08V_m20C --at vin_first=-0.59 --at vin_second=0.59 -j $(JOBS) --out build/fullscale-step/runs > build/fullscale-step/sim.txt 2>&1; \
+	status=$$?; $(PYTHON) -m measure.frame --collect build/fullscale-step/runs > build/fullscale-step.txt; cat build/fullscale-step.txt; exit $$status

@@ -3,7 +3,6 @@
 .include ../build/rtl/sar_ctrl.spice
 .include ../blocks/bpswitch.sp
 .include ../blocks/cdac.sp
-.include ../blocks/preamp.sp
 .include ../blocks/latch.sp
 .include ../blocks/bias.sp
 .include ../blocks/comparator.sp
@@ -17,6 +16,11 @@ vvrp vrefp_s 0 {vrefp}
 rvrp vrefp_s vrefp 50
 vvrn vrefn_s 0 {vrefn}
 rvrn vrefn_s vrefn 50
+
+* pad and esd capacitance of the reference pins: with 50 ohm and only switch junctions on them, vrefp and
+* vrefn were the nodes that lost the operating point or aborted a frame with a timestep too small
+xpadp vrefp 0 cparasitic c=200f
+xpadn vrefn 0 cparasitic c=200f
 vvcm vcm_s 0 {vcm}
 rvcm vcm_s vcm 50
 
@@ -47,16 +51,18 @@ xlc1 code_1 0 cparasitic c=10f
 xlc0 code_0 0 cparasitic c=10f
 xleoc eoc 0 cparasitic c=10f
 
+* the operating point goes straight to gmin stepping: a plain newton step from all nodes at 0 v sends the
+* kit's psp models to nan, which every later fallback then starts from and fails on
+.options noopiter
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(eoc) v(code_9) v(code_8) v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0) i(vvdd) i(vvrp) i(vvrn) i(vvcm)
-tran 2n 1.3u
-let i_vdd = i(vvdd)
-let i_vrefp = i(vvrp)
-let i_vrefn = i(vvrn)
-let i_vcm = i(vvcm)
+save v(eoc) v(code_9) v(code_8) v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0)
+save v(vdd) v(vrefp_s) v(vrefn_s) v(vcm_s) v(clk_s) v(rst_s) i(vvdd) i(vvrp) i(vvrn) i(vvcm) i(vclk) i(vrst)
+* stop 35 ns after eoc, once the code is read: the next frame's tracking holds nothing to measure
+tran 2n 1.16u
 let eoc = v(eoc)
 let code_9 = v(code_9)
 let code_8 = v(code_8)
@@ -68,6 +74,20 @@ let code_3 = v(code_3)
 let code_2 = v(code_2)
 let code_1 = v(code_1)
 let code_0 = v(code_0)
-wrdata frame.txt eoc code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 i_vdd i_vrefp i_vrefn i_vcm
+
+* each bench source's own terminal voltage and current
+let v_vdd = v(vdd)
+let i_vdd = i(vvdd)
+let v_vrefp = v(vrefp_s)
+let i_vrefp = i(vvrp)
+let v_vrefn = v(vrefn_s)
+let i_vrefn = i(vvrn)
+let v_vcm = v(vcm_s)
+let i_vcm = i(vvcm)
+let v_clk = v(clk_s)
+let i_clk = i(vclk)
+let v_rst = v(rst_s)
+let i_rst = i(vrst)
+wrdata frame.txt eoc code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 v_vdd i_vdd v_vrefp i_vrefp v_vrefn i_vrefn v_vcm i_vcm v_clk i_clk v_rst i_rst
 .endc
 .end

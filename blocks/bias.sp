@@ -15,7 +15,7 @@ xm8 nstack nstack vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u
 
 * latch common mode
 xm9 vlcm pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; two units give 2/3 of iref, enough for about 150 mV overdrive in xm10 at the slow cold corner
-xm10 vlcm vlcm vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u ; latch input length, near minimum width, 145 mV overdrive and 43 uS at the slow cold corner
+xm10 vlcm vlcm vss vss sg13_lv_nmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; the latch pair length, so vlcm tracks the pair, with 145 mV overdrive at the slow cold corner
 
 * start-up
 xm11 kick vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; weak pull-up, 0.2 to 0.35 uA

@@ -1,0 +1,85 @@
+Corners and crossings
+=====================
+
+The sign-off corners are tt_1p20V_27C, ss_1p08V_m20C (passives wcs) and ff_1p32V_85C (passives bcs). Before
+the corners count as closed, each block's shortest bench was run once outside CI at the crossings of the
+specification's ranges that those three leave out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_1p08V_m20C
+     - ss
+     - 1.08 V
+     - -20 C
+     - wcs
+   * - ff_1p08V_85C
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ss_1p08V_m20C_bcs
+     - ss
+     - 1.08 V
+     - -20 C
+     - bcs, opposite to the transistors
+   * - ff_1p32V_85C_wcs
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs, opposite to the transistors
+
+The runs come from ``make crossings``, which holds these corners in benches/crossings.toml, a
+configuration that includes signoff/banos.toml and adds them. Each bench ran once at each corner, without
+mismatch samples, on the comparator's merged-finger extraction and the latch's extraction. The offset
+figure without samples is the systematic offset of the drawn core, not a sigma.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (block)
+     - ss_1p08V_m20C
+     - ff_1p08V_85C
+     - ss_1p08V_m20C_bcs
+     - ff_1p32V_85C_wcs
+     - Limit
+   * - startup, cmfb_startup (bias, comparator)
+     - 595 ns
+     - 414 ns
+     - 582 ns
+     - 319 ns
+     - 1000 ns
+   * - cmfb, cmfb_phase_margin, worst of vcm 0.55 to 0.65 V (comparator)
+     - 67.4 deg
+     - 68.0 deg
+     - 66.9 deg
+     - 68.5 deg
+     - 60 deg
+   * - noise, input noise estimate (comparator, latch)
+     - 87.7 uV
+     - 76.0 uV
+     - 113.3 uV
+     - 61.4 uV
+     - 250 uV
+   * - offset, residual without mismatch at vcm 0.6 V (comparator)
+     - -0.151 mV
+     - -0.207 mV
+     - -0.177 mV
+     - -0.206 mV
+     - printed
+   * - offset, gate-to-gate gain G
+     - 42.2
+     - 32.4
+     - 35.3
+     - 37.4
+     - 30 (budget)
+
+No block stopped working and no row was missed at these crossings, so no case was added as a row.

@@ -9,44 +9,23 @@ binary-weighted cap_cmim array with Vcm-based switching, the preamplifier tails 
 bias, and the SAR control is SystemVerilog synthesised onto the kit's sg13g2 standard cells.
 
 ```
- vinp --1k--+                                   +--------------- comparator ---------------+
-            | tg   +----------+  topp           |  az0        az1               az2         |
- vinn --1k--+----->| bpswitch |---> cdac ------>|--+--[preamp1]--||--+--[preamp2]--||--+--[latch]--> dec
-                   |  x20     |---> cdac ------>|--+   cm1      Cos1  +   cm2      Cos2  +  vlcm  SR  |
- vcm vrefp vrefn ->+----------+  topn           +--------------------------------------------------+
+ vinp --1k--+                                   +------------- comparator (drawn) -------------+
+            | tg   +----------+  topp           |  az0        az1                az2            |
+ vinn --1k--+----->| bpswitch |---> cdac ------>|--+--[preamp1]--||--+--[preamp2]--||--+--[latch]--|--> dec
+                   |  x20     |---> cdac ------>|--+   cm1     Cos1   +   cm2     Cos2   +  vlcm  SR |
+ vcm vrefp vrefn ->+----------+  topn           +----------------------------------------------+
                         ^ tg, vcmen, hi/lo                ^ az0 az1 az2 strobe        |
  clk rst_n ------> [sar_ctrl: 155 sg13g2 cells] ----------+---------------------------+--> code[9:0], eoc
                    [bias: beta multiplier] ---> pbias (preamp tails), vlcm (latch input level)
 ```
 
+The comparator core (az0, both preamplifiers with their CMFB resistors and lead capacitors, Cos1, az1,
+Cos2, the az2 gates and the latch) is drawn from the kit's PCells by layout/comparator.py and is simulated
+from its Magic extraction in every bench that holds it. Its layout is shown in doc/layout.png.
+
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads and junction areas,
-simulated in ngspice 45 on the kit's models. Nothing is extracted from a layout yet. They come from the
-run of `.ci/run` on a clean clone (`signoff run signoff/banos.toml`). Offsets are the sigma of 30 fixed-seed mismatch samples at each corner and vcm.
-
-| Row | Limit | Result | Worst at | Bench |
-|---|---|---|---|---|
-| Residual comparator offset after cancellation, sigma, vcm 0.55 to 0.65 V | 0.4 mV | 0.139 mV (0.110 to 0.139) | ss_1p08V_m20C, vcm 0.65 V | offset |
-| Offset before cancellation, sigma (printed only) | | 0.72 to 0.78 mV | tt_1p20V_27C | offset |
-| Comparator input noise, estimate from .noise, preamplifier chain only | 250 uV | 84.5 uV (64.6 to 84.5) | ss_1p08V_m20C | noise |
-| Latch decision time at 1 mV | 8 ns | 2.30 ns | ss_1p08V_m20C | latch |
-| CMFB loop phase margin, both stages, tracking and decisions | 60 deg | 62.4 deg (62.4 to 70.2) | tt_1p20V_27C, vcm 0.55 V | cmfb |
-| CMFB start-up from 0 V, 100 ns and 1 ms supply ramps | 1000 ns | 594 ns (315 to 594) | ss_1p08V_m20C | startup |
-| Code error at typical, five DC inputs | 1 LSB | 0.463 LSB, every code ideal | tt_1p20V_27C, vin -0.2602 V | adc |
-| Code error at every corner, five DC inputs | 2 LSB | 0.463 LSB, every code ideal | all three corners | adc |
-| Code error 1.5 LSB either side of +-0.3 V (own row) | 2 LSB | 0.036 LSB, every code ideal | ss_1p08V_m20C | adc |
-| Power from supply and references, 1 MS/s | 500 uW | 192.6 uW | tt_1p20V_27C, vin 0.2587 V | adc |
-| DNL, INL, SNDR on the model, model agreement | | not built yet | | |
-| SAR bench, reset test, flow slack and violations | | not built yet | | |
-
-The codes at every corner are the ideal ones: 67, 289, 512, 732 and 958 for the five inputs, and 254,
-257, 766 and 769 at ss_1p08V_m20C around +-0.3 V. The noise figure leaves out the latch's own noise. The
-sign-off verdict of that run is SIGNOFF OPEN: 9 rows are met and the 8 that are not built yet are on the
-pending list.
-
-Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which
-`.ci/run` prints. The datasheet (doc/datasheet.rst) lists every figure with its run, corner and source.
+RESULTS
 
 ## Ports
 
@@ -89,41 +68,52 @@ After reset is released the logic starts at edge 18, so the first edge 6 comes 4
 | blocks/bpswitch.sp | one bit's bottom-plate switches (input TG, vcm TG, vrefp pmos, vrefn nmos) and drivers, sized by the bit weight |
 | blocks/cdac.sp | one side of the DAC, 256 to 1 units and a dummy (512 units of 2 x 2 um), a binary tree of subcircuits down to single cap_cmim |
 | blocks/preamp.sp | current-reuse inverter pair with a pmos tail from the bias mirror, an nmos tail driven by the rppd CMFB midpoint, and lead capacitors across the CMFB resistors |
-| blocks/latch.sp | strong-arm latch, output inverters, NOR SR latch and valid |
-| blocks/comparator.sp | az0, preamp1, Cos1 (1.6 pF), az1, preamp2, Cos2 (150 fF), az2, latch |
-| blocks/bias.sp | beta multiplier with a start-up device, 3-unit pbias diode and the vlcm diode |
+| blocks/latch.sp | strong-arm latch with a four-finger input pair a side, dynamic output inverters reset on the strobe, NOR SR latch and valid |
+| blocks/comparator.sp | az0, preamp1, Cos1 (8 units a side, 1.63 pF), az1, preamp2, Cos2 (2 units a side, 303 fF), az2, latch; cm1/cm1t and cm2/cm2t are pins joined by the level above |
+| blocks/bias.sp | beta multiplier with a start-up device, 3-unit pbias diode and the vlcm diode of the latch pair's length |
 | blocks/adc.sp | top level: sar_ctrl netlist, bias, comparator, two cdac, 20 bpswitch |
 | rtl/sar_ctrl.sv | SAR control; rtl/synth.tcl and rtl/spice_netlist.py write build/rtl/sar_ctrl.spice |
+| layout/comparator.py, layout/latch.py | the drawn core on the kit's PCells; `make layout` writes build/layout/comparator.gds and latch.gds |
+| layout/merge_fingers.py | writes the comparator's extraction with parallel fingers merged, which the converter's benches simulate |
+| layout/rules.py | the project's own measurement of LU.b and the wide-metal spacing rules on a GDS |
 
 ## Benches
 
 | Bench | What it does |
 |---|---|
-| benches/adc.sp | whole ADC on transistors with the synthesised logic, one frame after reset at {vin} through 1 kohm a side; measure/frame.py gives code, code error and power from vdd, vrefp, vrefn and vcm |
-| benches/offset.sp | comparator behind the real switches and one 512-unit cap_cmim a side: tracks at 0.6 V, releases in the frame's order, moves the bottom plates to {vcm}, then an 8-strobe search around a two-frame estimate finds the trip point; prints the residual and raw offsets and the gate-to-gate gain g |
-| benches/noise.sp | .noise in the decision state, az0 and az1 gated by 30 nA replicas from their cm nodes, integrated from 500 kHz to 10 times the -3 dB band, times sqrt 2 for the stored sample; the latch is not included |
-| benches/latch.sp | latch alone through Cos2, 1 mV of both signs, loaded by a sg13g2_dfrbp_1 |
-| benches/cmfb.sp | each stage's common-mode loop gain by Tian's injection, in tracking and in decisions |
+| benches/adc.sp | whole ADC on transistors with the synthesised logic, one frame after reset at {vin} through 1 kohm a side; measure/frame.py gives code, code error and the power of each source |
+| benches/offset.sp | comparator cell behind the real switches and one 512-unit cap_cmim a side: tracks at 0.6 V, releases in the frame's order, moves the bottom plates to {vcm}, then an 8-strobe search around a two-frame estimate finds the trip point; prints the residual, the raw offset of each stage, G and the recovery from a 300 mV residue |
+| benches/noise.sp | .noise on the comparator cell in the decision state, az0 and az1 gated by 30 nA replicas from cm1 and cm2, integrated from 500 kHz to 10 times the -3 dB band, times sqrt 2 for the stored sample, plus a latch cell's own input noise in evaluation over G |
+| benches/latch.sp | latch cell reset to the bias block's vlcm through a TG of az2's size and driven through Cos2, 1 mV and 0.2 mV of both signs, reset and tracking cycles, loaded by a sg13g2_dfrbp_1 |
+| benches/cmfb.sp | each stage's common-mode loop gain by Tian's injection between the cm and cmt pins, in tracking and in decisions (az1 on a 30 nA replica, top plates held at k (vcm - 0.6) off preamp1's cm) |
 | benches/startup.sp | every node at 0 V, reset held, supply ramps of 100 ns and 1 ms; each cm against the conducting operating point and the reference current against 5 to 10 uA |
+| benches/adc_step.sp | two whole-ADC frames back to back with a full-scale input step between them |
+
+Each bench that starts from an operating point checks that no watched node moves from it while every source
+is held, and fails its figure otherwise, so an operating point left unsettled by ngspice's transient
+fallback is a failed run.
 
 ## Use
 
 The project needs `signoff`, the sign-off command on this machine, which judges every row of the
 specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is
-on the pending list. It also needs ngspice 45 with the kit's OSDI models, Yosys with read_slang, and
-Python 3 with numpy, scipy and pytest. The kit is found through $PDK_ROOT.
+on the pending list. It also needs ngspice 45 with the kit's OSDI models, Yosys with read_slang, KLayout,
+Magic and Netgen, and Python 3 with numpy, scipy, pytest and klayout. The kit is found through $PDK_ROOT.
 
 One conversion of a DC input on transistors at the typical corner, printing the code:
 
     make convert VIN=0.1
 
-The tests and the whole sign-off, as `.ci/run` calls them:
+The tests, the layout, the project's own rule checks and the whole sign-off of both configurations
+(signoff/banos.toml and signoff/comparator.toml), as `.ci/run` calls them:
 
     make check
 
+Longer runs outside CI, whose results are recorded in doc/corners.rst: `make crossings` (each block's
+shortest bench at the crossings of the ranges), `make adc-vcm` (the adc bench at vcm 0.55 and 0.65 V at tt
+and ss), `make fullscale-step` (two frames with a full-scale step at ss), `make midscale` (eight inputs
+within 2 LSB of mid-scale at tt) and `make offset-seed` (the offset rows with 60 samples of another draw).
+
 ## Run times
 
-One whole-ADC frame (1.3 us of transient with a 2 ns largest step, one thread) took 434 s on average at
-tt_1p20V_27C, 435 s at ss_1p08V_m20C and 421 s at ff_1p32V_85C in the `.ci/run` sign-off, 455 s at the
-most. One offset sample (two gain frames and eight search frames) took 21 s. The whole `.ci/run` took
-2018 s and 1895 s of wall time on 8 cores in two clean-clone runs, most of it the 19 whole-ADC frames and the 270 offset samples.
+RUNTIMES
