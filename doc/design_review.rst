@@ -181,8 +181,10 @@ of the plan for the drawn comparator core.
      - A whole-ADC frame at tt with vin = -0.58 mV aborted with 'Timestep too small' at vrefp, 50 ns
        after eoc.
      - serious
-     - See the failure note on the frame abort.
-     - adc bench; make midscale (eight inputs within 2 LSB of mid-scale at tt).
+     - The reference pins had 50 ohm and only switch junctions on them. Each now carries the 200 fF of its
+       pad and esd devices in every bench that switches the references, and the frame stops 35 ns after eoc,
+       once the code is read.
+     - adc bench; make midscale (eight inputs within 2 LSB of mid-scale at tt) and make adc-vcm.
    * - D1
      - A latch pair of two fingers a side on shared diffusion gives one side two drain strips and the
        other one.

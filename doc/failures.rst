@@ -123,3 +123,35 @@ At ss_1p08V_m20C and vcm 0.65 V, 2 of 30 mismatch samples aborted with 'Timestep
 1.3 ns after the recovery frame's 300 mV step. In that bench the reference switches are off, and vrefp was
 a node of 50 ohm and a few femtofarad of switch junction. The bench now gives each reference pin the
 200 fF of a pad with its esd devices, and sample 15 runs through with the same residual.
+
+Whole-ADC frame lost at the reference pins
+------------------------------------------
+A frame at tt_1p20V_27C with vin = -0.58 mV aborted with 'Timestep too small' at vrefp 50 ns after eoc, and
+in the adc-vcm sweep the frame at ss_1p08V_m20C, vcm 0.55 V and vin = -0.5213 V lost its operating point
+(gmin and source stepping and the transient fallback all failed, with trouble at vrefp). Both reference pins
+were nodes of the 50 ohm bench source and a few femtofarad of switch junction. The whole-ADC decks now give
+each reference pin the 200 fF of a pad with its esd devices; that frame's operating point then converges by
+gmin stepping and the code is the ideal 67.
+
+Gain lost in the extraction
+---------------------------
+On the first extraction of the drawn core G fell from 36.7 to 30.1 at tt and to 25.2 at ff. b2 fell from
+0.96 to 0.83, since the latch inputs carry about 33 fF of wiring and latch input against a 149 fF Cos2, and
+b1 from 0.87 to 0.84. Wider gaps between the storage units cut the i2p to i2n coupling from 36.6 to 16.5 fF.
+Cos2 is now two 10 um units a side (303 fF), and the CMFB loads are 13 and 28 um long (12 and 26 before),
+which gives 30.2 at ff on the per-finger extraction and 33 on the merged one.
+
+Per-finger extraction too slow for CI
+-------------------------------------
+Magic writes every finger as a device, 373 in the core, and an offset sample took 69 s against 20 s on the
+schematic, which would put CI well over 45 minutes. layout/merge_fingers.py merges parallel fingers and keeps
+every capacitor, and an offset sample takes 25 s with the same residual to 0.1 uV. The kit's model gives a
+multi-finger device less gate-edge capacitance than the same fingers as separate devices, so G on the merged
+netlist is about 9 % higher (39.3 against 36.1 at tt).
+
+Latch fault stopped at LVS
+--------------------------
+The planted latch fault first changed only blocks/latch.sp. The benches simulate the extraction, whose net
+names come from LVS against that schematic, so the build failed at LVS and no bench ran, which is no catch.
+The fault now makes the same slip in the schematic and in layout/latch.py (the tail on clkb), LVS matches,
+and the offset bench prints its failing residual.
