@@ -17,8 +17,7 @@ rvrp vrefp_s vrefp 50
 vvrn vrefn_s 0 {vrefn}
 rvrn vrefn_s vrefn 50
 
-* pad and esd capacitance of the reference pins: with 50 ohm and only switch junctions on them, vrefp and
-* vrefn were the nodes that lost the operating point or aborted a frame with a timestep too small
+* pad and esd capacitance of the reference pins
 xpadp vrefp 0 cparasitic c=200f
 xpadn vrefn 0 cparasitic c=200f
 vvcm vcm_s 0 {vcm}

@@ -21,14 +21,14 @@ xrstrobe strobe clk 0 rppd w=10u l=1.7u b=0
 * az2 closed at the start and through the tracking gap
 vaz2 az2source 0 pwl(0 {vdd} 5n {vdd} 5.2n 0 {tk5+35n} 0 {tk5+35.2n} {vdd} {tk6-60n} {vdd} {tk6-59.8n} 0)
 xraz2 az2source az2 0 rppd w=10u l=1.7u b=0
-xaz2bp az2b az2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u
-xaz2bn az2b az2 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xresetpn inp az2 vlcm 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xresetpp inp az2b vlcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xresetnn inn az2 vlcm 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xresetnp inn az2b vlcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xaz2bp az2b az2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xaz2bn az2b az2 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xresetpn inp az2 vlcm 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.095p pd=1.68u ps=0.88u
+xresetpp inp az2b vlcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.095p pd=1.68u ps=0.88u
+xresetnn inn az2 vlcm 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.095p pd=1.68u ps=0.88u
+xresetnp inn az2b vlcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.095p pd=1.68u ps=0.88u
 
-* preamp2 output, about its output resistance behind each side of cos2
+* preamp2 output through about its output resistance, 10.8 kohm at tt, into each side of cos2
 * steps between decisions: -10 mV sets dec low, then +1, -1, +0.2, -0.2, +1 mV, and -1 mV after tracking
 vdiff diff 0 pwl(0 0 12n 0 12.2n {-big} {tk1-20n} {-big} {tk1-19.8n} {one}
 + {tk2-20n} {one} {tk2-19.8n} {-one} {tk3-20n} {-one} {tk3-19.8n} {small} {tk4-20n} {small} {tk4-19.8n} {-small}
@@ -44,6 +44,7 @@ xcosn2 driven inn cap_cmim w=10u l=10u
 xwirep inp 0 cparasitic c=1f
 xwiren inn 0 cparasitic c=1f
 
+* the sr latch starts low
 xdut inp inn clk dec valid vddlatch 0 latch
 .ic v(dec)=0
 

@@ -25,10 +25,12 @@ rip vinp_s vinp 1k
 vin vinn_s 0 0.6
 rin vinn_s vinn 1k
 
-* vcm of each side carries half the test difference vx, and a step dv at 175 ns for the recovery frame
-vcp vcmp_s 0 pwl(0 {vcm+vx/2} 175n {vcm+vx/2} 175.2n {vcm+vx/2+dv/2})
+* vcm of each side carries half the test difference vx, and a step dv at 175 ns for the recovery frame; the
+* step takes 1 ns, about the rate at which the bottom plates follow a bit's switches, since a 0.2 ns step
+* sent ngspice's newton iteration to nan in 2 of 90 samples at ss
+vcp vcmp_s 0 pwl(0 {vcm+vx/2} 175n {vcm+vx/2} 176n {vcm+vx/2+dv/2})
 rcp vcmp_s vcmp 50
-vcn vcmn_s 0 pwl(0 {vcm-vx/2} 175n {vcm-vx/2} 175.2n {vcm-vx/2-dv/2})
+vcn vcmn_s 0 pwl(0 {vcm-vx/2} 175n {vcm-vx/2} 176n {vcm-vx/2-dv/2})
 rcn vcmn_s vcmn 50
 
 * frame phases, 20 mhz, edge 6 at 50 ns: az1, az2, az0, tg, vcm, then one strobe
@@ -58,8 +60,9 @@ xbias pbias vlcm vdd 0 bias
 xcmp topp topn az0 az1 az2 strobe dec valid cm1 cm1 cm2 cm2 pbias vlcm vdd 0 comparator
 xff q qn strobe dec vdd vdd 0 sg13g2_dfrbp_1
 
-* the sr latch holding dec starts low, not at its metastable point
-.nodeset v(dec)=0
+* the sr latch holding dec is held low through the operating point: a nodeset let one mismatch sample at ss
+* settle near its metastable point, and dec then moved before the first phase
+.ic v(dec)=0
 
 .control
 set num_threads=1

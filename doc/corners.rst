@@ -83,3 +83,37 @@ Results
      - 30 (budget)
 
 No block stopped working and no row was missed at these crossings, so no case was added as a row.
+
+Long runs
+---------
+
+These are make targets, run once outside CI while the design was still changing, so each names the circuit
+it ran on. Codes are given with the ideal code in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Circuit
+     - Result
+   * - ``make midscale``: eight inputs from -2.2 to +2.1 mV at tt_1p20V_27C
+     - comparator and latch as schematics, before the reference pad capacitance
+     - 510 (510), 510 (510), 511 (511), 511 (511), 511 (511), 512 (512), 512 (512), 513 (513) for -2.2,
+       -1.5, -0.9, -0.58, -0.2, +0.3, +1.1 and +2.1 mV; every run finished, -0.58 mV among them
+   * - ``make adc-vcm``: the five locked inputs at vcm 0.55 and 0.65 V, tt_1p20V_27C and ss_1p08V_m20C
+     - comparator and latch as schematics, an earlier latch, before the reference pad capacitance
+     - 19 of 20 codes ideal (67, 289, 512, 732, 958 at every point). At ss_1p08V_m20C, vcm 0.55 V and
+       -0.5213 V the run lost its operating point and gave no code
+   * - the same point alone
+     - extracted comparator (per finger) and latch, with the pad capacitance and noopiter
+     - 67 (67)
+   * - ss_1p08V_m20C, vcm 0.55 V, the five locked inputs
+     - comparator and latch as schematics, the final latch, pad capacitance, without noopiter
+     - 512, 732 and 958, each ideal; -0.2602 and -0.5213 V lost their operating point (listed as an open
+       item, adc_any_input)
+   * - ``make fullscale-step``: -0.59 V then +0.59 V in two frames back to back at ss_1p08V_m20C
+     - comparator and latch as schematics, before the reference pad capacitance
+     - 8 (8) then 1015 (1015), both 0.03 LSB from the ideal
+   * - ``codes_recovery`` points, -0.299707 and +0.299707 V at ss_1p08V_m20C
+     - extracted comparator (per finger) and latch
+     - 256 (256) and 767 (767), 0.25 LSB each

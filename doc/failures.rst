@@ -80,7 +80,8 @@ Latch input level above its design point
 The latch was sized for a common mode of about 0.48 V at ss 1.08 V -20 C, 150 mV over the threshold of its
 1 um input pair, while the bias block's vlcm diode has the 0.13 um length and gives 0.68 V there. The latch
 decides in 2.3 ns at the higher level too, so the ADC works, but preamp2's saturated swing on Cos2 then
-reaches nearer the supply. The vlcm diode is to be lengthened to 1 um to match the pair.
+reaches nearer the supply. The vlcm diode now has the pair's 1 um length (0.8 um wide), which gives 0.441,
+0.479 and 0.414 V at tt, ss and ff, 145 mV over the pair's threshold at ss.
 
 Storage capacitors turned round
 -------------------------------
@@ -109,7 +110,10 @@ Offset bench start at ff
 ------------------------
 At ff the SR latch holding dec came out of the operating point at vdd/2, its metastable point, and the
 first frame at zero input gave no valid, because a mismatch-free comparator with no input stays balanced.
-dec now starts from a nodeset at 0 V, and the dead-latch check reads valid in the 1 mV frame.
+dec now starts low, and the dead-latch check reads valid in the 1 mV frame. A nodeset first gave that start,
+but in a sign-off run one mismatch sample at ss (sample 9, at every vcm) still settled near the metastable
+point, dec moved before the first phase and the bench failed its own settle check, so the offset row failed
+at ss. An .ic now holds dec low through the operating point, and that sample gives -0.041 mV.
 
 Figures lost between plots
 --------------------------
@@ -124,14 +128,20 @@ At ss_1p08V_m20C and vcm 0.65 V, 2 of 30 mismatch samples aborted with 'Timestep
 a node of 50 ohm and a few femtofarad of switch junction. The bench now gives each reference pin the
 200 fF of a pad with its esd devices, and sample 15 runs through with the same residual.
 
-Whole-ADC frame lost at the reference pins
-------------------------------------------
-A frame at tt_1p20V_27C with vin = -0.58 mV aborted with 'Timestep too small' at vrefp 50 ns after eoc, and
-in the adc-vcm sweep the frame at ss_1p08V_m20C, vcm 0.55 V and vin = -0.5213 V lost its operating point
-(gmin and source stepping and the transient fallback all failed, with trouble at vrefp). Both reference pins
-were nodes of the 50 ohm bench source and a few femtofarad of switch junction. The whole-ADC decks now give
-each reference pin the 200 fF of a pad with its esd devices; that frame's operating point then converges by
-gmin stepping and the code is the ideal 67.
+Whole-ADC frame lost to a NaN Newton step
+-----------------------------------------
+A frame at tt_1p20V_27C with vin = -0.58 mV aborted with 'Timestep too small' at vrefp after eoc, and in
+the adc-vcm sweep frames at ss_1p08V_m20C and vcm 0.55 V lost their operating point (gmin and source
+stepping and the transient fallback all failed). The named node means little: with ngdebug every retry
+reports the whole Newton solution as NaN, and vrefp is only the first node ngspice checks. The kit's OSDI
+models are evaluated at the previous iterate, which a rejected step does not restore, so once one Newton
+attempt goes to NaN every smaller step starts from NaN. The first plain Newton step of the operating point
+goes to NaN in every run (the SAR logic alone does it), and gmin stepping normally rescues it. Setting every
+cap_cmim series resistor to 5 ohm, looser tolerances, trap integration and more iterations did not help,
+so the 1,024 series resistor nodes are not the cause. The decks now skip the plain Newton step (noopiter),
+stop 35 ns after eoc once the code is read, and give each reference pin the 200 fF of a pad. Every frame
+of the sign-off runs finishes with these. Frames at ss_1p08V_m20C and vcm 0.55 V still lose their
+operating point at some inputs, and this stays on the list of open items.
 
 Gain lost in the extraction
 ---------------------------
@@ -139,7 +149,7 @@ On the first extraction of the drawn core G fell from 36.7 to 30.1 at tt and to 
 0.96 to 0.83, since the latch inputs carry about 33 fF of wiring and latch input against a 149 fF Cos2, and
 b1 from 0.87 to 0.84. Wider gaps between the storage units cut the i2p to i2n coupling from 36.6 to 16.5 fF.
 Cos2 is now two 10 um units a side (303 fF), and the CMFB loads are 13 and 28 um long (12 and 26 before),
-which gives 30.2 at ff on the per-finger extraction and 33 on the merged one.
+which gives 30.2 at ff on the per-finger extraction.
 
 Per-finger extraction too slow for CI
 -------------------------------------
@@ -155,3 +165,33 @@ The planted latch fault first changed only blocks/latch.sp. The benches simulate
 names come from LVS against that schematic, so the build failed at LVS and no bench ran, which is no catch.
 The fault now makes the same slip in the schematic and in layout/latch.py (the tail on clkb), LVS matches,
 and the offset bench prints its failing residual.
+
+Set lines left high in a slow decision
+--------------------------------------
+With the first cut's 0.5 um cross-coupled pmos, both latch nodes dipped to 0.53 V at tt before the
+decision and the losing set line reached 1.13 V, so the SR latch saw both inputs high and valid rose early.
+The cross pmos are now 2 um wide at 0.13 um, the set pull-ups 0.8 um and the pull-downs on their own latch
+node 0.3 um. The losing set line now stays at or under 0.134 V at ss on the extraction.
+
+One-sided coupling in the drawn latch
+-------------------------------------
+The first latch drawing decided 1 at every input down to -2.8 mV, an offset of about 3.6 mV, because
+couplings to the inputs and latch nodes were one-sided (inn to tail 2.1 fF against 0.6 fF for inp, clk to xn
+4.1 fF against 0.4 fF). A second drawing still moved dp against dn by about 30 mV at the strobe through
+second-neighbour coupling to clk. The core is now mirrored about the pair's centre, its metal2 tracks read
+the same from either end with p and n swapped, vdd shields separate the twin tracks, and every twin stub
+carries the same via landings. The extracted latch's systematic offset is -0.05 mV at all three corners.
+
+Extracted latch slower than its schematic
+-----------------------------------------
+The symmetric wiring puts 20.8 fF on each latch node, 9.7 fF on dp and dn and 15.8 fF on the tail, so the
+extracted latch decides in 4.70 ns at ss_1p08V_m20C against 1.87 ns on the schematic. It meets the 8 ns row.
+A denser core with the cross-coupled devices above the pair was not tried.
+
+
+Recovery frame lost at ss
+-------------------------
+In the clean-clone sign-off run, sample 16 at ss_1p08V_m20C and vcm 0.55 V aborted with 'Timestep too small'
+2 ns after the recovery frame's step, which the bench source made in 0.2 ns (the Newton iteration went to
+NaN, as in the whole-ADC frames), so the offset rows at ss had no value. The step now takes 1 ns, about the
+rate at which the bottom plates follow a bit's switches through their resistance.

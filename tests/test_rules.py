@@ -108,6 +108,18 @@ def test_latchup_n_plus_in_nwell_is_not_checked(tmp_path):
     assert counts(path)["LU.b"] == 0
 
 
+def test_latchup_n_plus_drawn_with_nsd_counts(tmp_path):
+    area = nplus(30, 0) + [((7, 0), box(29.9, -0.1, 31.1, 1.1))]
+    path = write(tmp_path, tie(0, 0) + area)
+    assert counts(path)["LU.b"] == 1
+
+
+def test_latchup_activ_under_nsd_block_is_not_n_plus(tmp_path):
+    area = nplus(30, 0) + [(rules.NSD_BLOCK, box(29.9, -0.1, 31.1, 1.1))]
+    path = write(tmp_path, tie(0, 0) + area)
+    assert counts(path)["LU.b"] == 0
+
+
 def test_latchup_without_any_tie(tmp_path):
     path = write(tmp_path, nplus(0, 0))
     [result] = [r for r in rules.check(path) if r.rule == "LU.b"]

@@ -25,7 +25,41 @@ from its Magic extraction in every bench that holds it. Its layout is shown in d
 
 ## Results
 
-RESULTS
+Every row below was simulated in ngspice 45 on the kit's models by the run of `.ci/run` on a clean clone
+of commit ab4082e (`signoff run signoff/banos.toml` and `signoff run signoff/comparator.toml`). The
+comparator and the latch are their Magic extractions (the comparator's with its parallel fingers merged),
+the rest are schematics with estimated wire loads. Offsets are the sigma of 30 fixed-seed mismatch samples
+at each corner and vcm. The offset rows at ss_1p08V_m20C come from a second run of the offset bench at that
+corner (`signoff sim signoff/banos.toml offset --corner ss_1p08V_m20C`) after a fix to the bench's start,
+described in doc/failures.rst; that clean-clone run had failed them on one sample.
+
+| Row | Limit | Result | Worst at | Source, bench |
+|---|---|---|---|---|
+| Residual comparator offset after cancellation, sigma, vcm 0.55 to 0.65 V | 0.4 mV | OFFSET_RESULT | OFFSET_WHERE | extracted, offset |
+| Offset before cancellation, sigma (printed only) | | RAW_RESULT | | extracted, offset |
+| Comparator input noise, estimate from .noise, latch term included | 250 uV | 87.6 uV (60.9 to 87.6) | ss_1p08V_m20C | extracted, noise |
+| Latch decision time at 1 mV | 8 ns | 4.70 ns (5.10 ns at 0.2 mV) | ss_1p08V_m20C | extracted latch, latch |
+| CMFB loop phase margin, both stages, tracking and decisions | 60 deg | 67.3 deg (67.3 to 71.9) | tt_1p20V_27C, vcm 0.65 V | extracted, cmfb |
+| CMFB start-up from 0 V, 100 ns and 1 ms supply ramps | 1000 ns | 595 ns (310 to 595) | ss_1p08V_m20C | extracted, startup |
+| Code error at typical, five DC inputs | 1 LSB | 0.561 LSB | tt_1p20V_27C, vin 0.0011 V | extracted core, adc |
+| Code error at every corner, five DC inputs | 2 LSB | 0.561 LSB | every corner, vin 0.0011 V | extracted core, adc |
+| Code error 1.5 LSB either side of +-0.3 V (own row codes_overload) | 2 LSB | 0.036 LSB, every code ideal | ss_1p08V_m20C | extracted core, adc |
+| Code error 0.25 LSB from the code edge at +-0.3 V (own row codes_recovery) | 0.5 LSB | 0.250 LSB, both codes ideal | ss_1p08V_m20C | extracted core, adc |
+| Power from supply, references, clock and reset, 1 MS/s | 500 uW | 199.8 uW | tt_1p20V_27C, vin 0.2587 V | extracted core, adc |
+| Comparator input noise on the drawn core (signoff/comparator.toml, SIGNOFF PASS with DRC, LVS and extraction) | 250 uV | 87.5 uV (61.2 to 87.5) | ss_1p08V_m20C | extracted per finger, noise |
+| DNL, INL, SNDR on the model, model agreement | | not built yet | | |
+| SAR bench, reset test, flow slack and violations | | not built yet | | |
+
+The codes at every corner are 67, 290, 513, 732 and 958 for the five inputs, against the ideal 67, 289, 512,
+732 and 958: the drawn core's systematic offset (about -0.2 mV at vcm 0.6 V) moves the two inputs that lie
+closest to a code edge by one code. The power is 194.5 uW from vdd, 0.74 uW from vrefp, 0.25 uW from vrefn,
+0.07 uW from vcm and 4.23 uW from the clock source, each counted as a cost whichever way its charge flows.
+The gate-to-gate gain G is 33.0, 39.3 and 43.0 at ff, tt and ss on the merged extraction (noise bench).
+
+Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which
+`.ci/run` prints. The datasheet (doc/datasheet.rst) lists every figure with its run, corner and source,
+doc/corners.rst the crossings and the long sweeps, and doc/design_review.rst the review findings with the
+runs that cover them.
 
 ## Ports
 
@@ -116,4 +150,11 @@ within 2 LSB of mid-scale at tt) and `make offset-seed` (the offset rows with 60
 
 ## Run times
 
-RUNTIMES
+One whole-ADC frame on the extracted core (1.16 us of transient with a 2 ns largest step, one thread) takes
+about 6.2 CPU minutes. One offset sample (two gain frames, eight search frames and the recovery frame) takes
+25 s on the merged-finger extraction of the comparator, against 69 s on Magic's per-finger netlist and 20 s on
+the schematic. The clean-clone run of `.ci/run` took 4067 s (68 minutes) of wall time on 8 cores, 3749 s of
+it in the converter's rows (270 offset samples and 21 whole-ADC frames) and 276 s in its planted latch fault.
+That run shared the cores with up to five other simulations, so a run on an idle machine is shorter; the aim
+of 30 minutes is not met, mostly because an extracted offset sample costs 25 s where a schematic one cost 20 s
+and a frame 6.2 CPU minutes, and because the longest bench, the whole-ADC frame, holds 21 runs.
