@@ -29,14 +29,16 @@ Every row below was simulated in ngspice 45 on the kit's models by the run of `.
 of commit ab4082e (`signoff run signoff/banos.toml` and `signoff run signoff/comparator.toml`). The
 comparator and the latch are their Magic extractions (the comparator's with its parallel fingers merged),
 the rest are schematics with estimated wire loads. Offsets are the sigma of 30 fixed-seed mismatch samples
-at each corner and vcm. The offset rows at ss_1p08V_m20C come from a second run of the offset bench at that
-corner (`signoff sim signoff/banos.toml offset --corner ss_1p08V_m20C`) after a fix to the bench's start,
-described in doc/failures.rst; that clean-clone run had failed them on one sample.
+at each corner and vcm. The offset rows come from runs of the offset bench made after two fixes to it
+(`signoff sim signoff/banos.toml offset --corner ss_1p08V_m20C`, then `--corner tt_1p20V_27C,ff_1p32V_85C`):
+in the clean-clone run one ss sample at every vcm failed the bench's own settle check and one aborted after
+the recovery step (doc/failures.rst), so those rows had no value there. `.ci/run` was not run again whole
+after the fixes.
 
 | Row | Limit | Result | Worst at | Source, bench |
 |---|---|---|---|---|
-| Residual comparator offset after cancellation, sigma, vcm 0.55 to 0.65 V | 0.4 mV | OFFSET_RESULT | OFFSET_WHERE | extracted, offset |
-| Offset before cancellation, sigma (printed only) | | RAW_RESULT | | extracted, offset |
+| Residual comparator offset after cancellation, sigma, vcm 0.55 to 0.65 V | 0.4 mV (stretch 0.2) | 0.108 mV (0.073 to 0.108) | ff_1p32V_85C, vcm 0.55 V | extracted, offset |
+| Offset before cancellation, sigma (printed only) | | 0.66 to 0.74 mV | | extracted, offset |
 | Comparator input noise, estimate from .noise, latch term included | 250 uV | 87.6 uV (60.9 to 87.6) | ss_1p08V_m20C | extracted, noise |
 | Latch decision time at 1 mV | 8 ns | 4.70 ns (5.10 ns at 0.2 mV) | ss_1p08V_m20C | extracted latch, latch |
 | CMFB loop phase margin, both stages, tracking and decisions | 60 deg | 67.3 deg (67.3 to 71.9) | tt_1p20V_27C, vcm 0.65 V | extracted, cmfb |
