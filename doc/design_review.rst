@@ -118,7 +118,8 @@ of the plan for the drawn comparator core.
      - serious
      - No bench repeats a block's devices. The comparator brings cm1, cm1t, cm2 and cm2t out as pins that
        the level above joins, and the offset, noise, cmfb and start-up benches instantiate the comparator
-       cell. Preamp2's load resistors are 26 um long (24 um before), which gives G of 31.2 at ff.
+       cell. On the extracted core G fell to 25.2 at ff, so Cos2 is now 303 fF a side and the CMFB loads are
+       13 and 28 um long (12 and 24 before): G is 33.0, 39.3 and 43.0 at ff, tt and ss on the merged extraction.
      - offset bench (g at every corner); noise, cmfb and startup benches on the comparator cell.
    * - V2
      - The noise row held the preamplifier chain alone.
@@ -176,7 +177,9 @@ of the plan for the drawn comparator core.
      - minor
      - Each bench starts its transient, or a check transient, from the .op with every source held and
        fails when a watched node moves by 1 mV or more. The SR latch holding dec starts from a nodeset.
-     - offset bench (op_moved_mv), cmfb and noise benches (op_moved_mv).
+     - offset bench (op_moved_mv), cmfb and noise benches (op_moved_mv). Open: at ss some of the cmfb
+       bench's ac runs still reach their operating point by the fallback, and their points are not checked
+       (listed as cmfb_op_fallback).
    * - H1
      - A whole-ADC frame at tt with vin = -0.58 mV aborted with 'Timestep too small' at vrefp, 50 ns
        after eoc.
@@ -184,7 +187,8 @@ of the plan for the drawn comparator core.
      - The reference pins had 50 ohm and only switch junctions on them. Each now carries the 200 fF of its
        pad and esd devices in every bench that switches the references, and the frame stops 35 ns after eoc,
        once the code is read.
-     - adc bench; make midscale (eight inputs within 2 LSB of mid-scale at tt) and make adc-vcm.
+     - adc bench; make midscale (eight inputs within 2 LSB of mid-scale at tt) and make adc-vcm. Open: at
+       ss with vcm 0.55 V some inputs still lose the operating point (listed as adc_any_input).
    * - D1
      - A latch pair of two fingers a side on shared diffusion gives one side two drain strips and the
        other one.
