@@ -184,9 +184,10 @@ of the plan for the drawn comparator core.
      - A whole-ADC frame at tt with vin = -0.58 mV aborted with 'Timestep too small' at vrefp, 50 ns
        after eoc.
      - serious
-     - The reference pins had 50 ohm and only switch junctions on them. Each now carries the 200 fF of its
-       pad and esd devices in every bench that switches the references, and the frame stops 35 ns after eoc,
-       once the code is read.
+     - The first plain Newton step sends the kit's OSDI models to NaN, and a rejected step does not restore
+       the previous iterate, so no retry recovers (the failure note on the NaN Newton step). The whole-ADC
+       decks skip that step (noopiter), give each reference pin the 200 fF of its pad and stop 35 ns after
+       eoc, once the code is read.
      - adc bench; make midscale (eight inputs within 2 LSB of mid-scale at tt) and make adc-vcm. Open: at
        ss with vcm 0.55 V some inputs still lose the operating point (listed as adc_any_input).
    * - D1
