@@ -183,22 +183,22 @@ def test_main_fails_without_conditions(tmp_path, monkeypatch, capsys):
     assert "SIGNOFF_VDD is not set" in capsys.readouterr().err
 
 
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    path = write_frame(tmp_path / "frame.txt", 513)
+def printed_figures(tmp_path, monkeypatch, capsys, code):
+    path = write_frame(tmp_path / "frame.txt", code)
     for name, value in {"VIN": "0.0011", "VDD": "1.2"}.items():
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
     assert frame.main([str(path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    return dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    printed = printed_figures(tmp_path, monkeypatch, capsys, 513)
     assert int(printed["code"]) == 513
     assert math.isclose(float(printed["code_error_lsb"]), 0.56133, abs_tol=1e-4)
 
 
 def test_main_prints_each_source(tmp_path, monkeypatch, capsys):
-    path = write_frame(tmp_path / "frame.txt", 512)
-    for name, value in {"VIN": "0.0011", "VDD": "1.2"}.items():
-        monkeypatch.setenv(f"SIGNOFF_{name}", value)
-    assert frame.main([str(path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    printed = printed_figures(tmp_path, monkeypatch, capsys, 512)
     for name in ("vdd", "vrefp", "vrefn", "vcm", "clk", "rst"):
         assert f"power_{name}_uw" in printed
     assert float(printed["power_uw"]) == pytest.approx(129, rel=1e-3)
