@@ -138,7 +138,9 @@ models are evaluated at the previous iterate, which a rejected step does not res
 attempt goes to NaN every smaller step starts from NaN. The first plain Newton step of the operating point
 goes to NaN in every run (the SAR logic alone does it), and gmin stepping normally rescues it. Setting every
 cap_cmim series resistor to 5 ohm, looser tolerances, trap integration and more iterations did not help,
-so the 1,024 series resistor nodes are not the cause. The decks now skip the plain Newton step (noopiter),
+so the 1,024 series resistor nodes are not the cause. noopiter rescued one operating point of an earlier latch but, with the final latch and
+without the pad capacitance, lost 4 of 10 operating points at ss with vcm 0.55 and 0.65 V, so it is no cure.
+The decks now skip the plain Newton step (noopiter),
 stop 35 ns after eoc once the code is read, and give each reference pin the 200 fF of a pad. Every frame
 of the sign-off runs finishes with these. Frames at ss_1p08V_m20C and vcm 0.55 V still lose their
 operating point at some inputs, and this stays on the list of open items.
@@ -195,3 +197,15 @@ In the clean-clone sign-off run, sample 16 at ss_1p08V_m20C and vcm 0.55 V abort
 2 ns after the recovery frame's step, which the bench source made in 0.2 ns (the Newton iteration went to
 NaN, as in the whole-ADC frames), so the offset rows at ss had no value. The step now takes 1 ns, about the
 rate at which the bottom plates follow a bit's switches through their resistance.
+
+Rule and connection faults in the drawn front end
+-------------------------------------------------
+The first drawings of the front end failed DRC where ptap ring corners and contacts overlapped (M1.b, CntB),
+on a zero-length Metal3 trunk (M3.d), in the gaps between the rppd bars (pSD.b, EXTB, Sal.b), on doubled
+vias where a stack pad crossed a wire of its own net (V2.a, V4), on dummy tabs off the 5 nm grid and on a
+Metal4 line run against another net (M4.b). LVS found a short from pbias to o2n, where the top-end line of
+preamp2's resistors crossed its tail gate bus, and four opens (a missing Metal3 trunk, the az2 bus short of
+its inverter, a floating dummy bar end, a short inp trunk). The resistor tops now sit below the tail rows,
+the bars share one pSD, EXTBlock and SalBlock cover, pads take no automatic vias, and each open was drawn
+through.
+
