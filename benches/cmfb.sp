@@ -61,10 +61,23 @@ vt1 tail1 cm1 dc 0 ac {tv1}
 it1 0 cm1 dc 0 ac {ti1}
 vt2 tail2 cm2 dc 0 ac {tv2}
 it2 0 cm2 dc 0 ac {ti2}
-xff q qn strobe dec vdd vdd 0 sg13g2_dfrbp_1
+
+* the latch stays in reset, so dec only holds. 1 kohm to ground leaves the hold latch a single operating point,
+* where it carries nothing, and the flop that loads dec is held in reset for the same reason. without them
+* gmin stepping ended at the hold latch's balance point at tt
+rdec dec 0 1k
+xff q qn strobe dec 0 vdd 0 sg13g2_dfrbp_1
+
+* gmin stepping meets the bias cell's start-up near a gmin of 50 nS, where the reference turns on within one
+* step. 100 newton iterations a step often miss the far side
+.options itl1=1000 itl2=1000
 
 .control
 set num_threads=1
+
+* no transient fallback: its end need not be a dc solution, so an operating point that fails stops the run
+optran 1 1 1 0 10u 0
+set strict_errorhandling
 
 * top-plate coupling k, from the bottom plates to the top plates in the decision state
 alterparam track = 0
@@ -99,7 +112,9 @@ let stage2_bias_error_mv = 1000 * ((v(xcmp.i2p) + v(xcmp.i2n)) / 2 - v(cm2))
 let out1_cm = (v(xcmp.o1p) + v(xcmp.o1n)) / 2
 let out2_cm = (v(xcmp.o2p) + v(xcmp.o2n)) / 2
 let k_top = $k_top
-print k_top shift_mv top_bias_error_mv stage2_bias_error_mv out1_cm out2_cm
+let hold_from_rail_mv = 1000 * max(min(v(dec), v(vdd) - v(dec)), min(v(q), v(vdd) - v(q)))
+set hold_from_rail_mv = $&hold_from_rail_mv
+print k_top shift_mv top_bias_error_mv stage2_bias_error_mv out1_cm out2_cm hold_from_rail_mv
 
 * the decision-state operating point must be a true dc solution: from it, with every source held, no node moves
 tran 0.5n 200n
@@ -162,6 +177,11 @@ let phase_margin_deg = min(min(pm_track1, pm_track2), min(pm_decide1, pm_decide2
 let op_moved_mv = $op_moved_mv
 if op_moved_mv ge 1
   echo "decision-state operating point not settled"
+  let phase_margin_deg = -180
+end
+let hold_from_rail_mv = $hold_from_rail_mv
+if hold_from_rail_mv ge 100
+  echo "dec or q at its balance point"
   let phase_margin_deg = -180
 end
 print op_moved_mv pm_track1 pm_track2 pm_decide1 pm_decide2 gain_track1_db gain_track2_db gain_decide1_db gain_decide2_db phase_margin_deg

@@ -122,29 +122,37 @@ set latch_above = $&latch_above
 meas tran valid_second find v(valid) at=199n
 set valid_second = $&valid_second
 
-* a latch that raised no valid at a 1 mV input is dead: no figure follows, and the other frames are spared
+* stored output offsets, each just before its own storage switch opens
+meas tran stored1 find out1 at=49n
+meas tran stored2 find out2 at=74n
+set stored1 = $&stored1
+set stored2 = $&stored2
+
+* gain from the bottom-plate difference to the top plates, each stage output and the latch input
+let gain_top = ($top_above - $top_below) / 1m
+let gain_1 = ($out1_above - $out1_below) / 1m
+let gain_2 = ($out2_above - $out2_below) / 1m
+let g = ($latch_above - $latch_below) / 1m
+set gain_top = $&gain_top
+set gain_1 = $&gain_1
+set gain_2 = $&gain_2
+set g = $&g
+let stage1_mv = 1000 * $stored1 / $gain_1
+let stage2_mv = 1000 * $stored2 / $gain_2
+set stage1_mv = $&stage1_mv
+set stage2_mv = $&stage2_mv
+
+* a latch that raised no valid at a 1 mV input is dead: the residual fails, decided counts zero beside the
+* stored offsets, and the other frames are spared
 if $valid_second lt 0.5
   echo "the latch gave no decision at a 1 mV input"
   let residual_mv = 1000
   let raw_mv = 1000
-  print residual_mv raw_mv
+  let decided = 0
+  let stage1_mv = $stage1_mv
+  let stage2_mv = $stage2_mv
+  print residual_mv raw_mv decided stage1_mv stage2_mv
 else
-
-  * stored output offsets, each just before its own storage switch opens
-  meas tran stored1 find out1 at=49n
-  meas tran stored2 find out2 at=74n
-  set stored1 = $&stored1
-  set stored2 = $&stored2
-
-  * gain from the bottom-plate difference to the top plates, each stage output and the latch input
-  let gain_top = ($top_above - $top_below) / 1m
-  let gain_1 = ($out1_above - $out1_below) / 1m
-  let gain_2 = ($out2_above - $out2_below) / 1m
-  let g = ($latch_above - $latch_below) / 1m
-  set gain_top = $&gain_top
-  set gain_1 = $&gain_1
-  set gain_2 = $&gain_2
-  set g = $&g
   let estimate = -$latch_below / $g
   let low = estimate - 2m
   let high = estimate + 2m
@@ -161,11 +169,11 @@ else
     alterparam vx = $mid
     reset
     tran 0.5n 202n
-    meas tran decided find v(dec) at=199n
+    meas tran dec_end find v(dec) at=199n
     let latch_in = v(xcmp.lp) - v(xcmp.ln)
     meas tran latch_at_trip find latch_in at=174n
     set latch_at_trip = $&latch_at_trip
-    if decided > vdd / 2
+    if dec_end > vdd / 2
       set high = $mid
     else
       set low = $mid
@@ -199,9 +207,10 @@ else
 
   * offset before cancellation: each stored offset and the latch's own offset over the gain in front of it
   let raw_mv = 1000 * ($latch_at_trip / $g - $stored1 / $gain_1 - $stored2 / $gain_2)
-  let stage1_mv = 1000 * $stored1 / $gain_1
-  let stage2_mv = 1000 * $stored2 / $gain_2
+  let stage1_mv = $stage1_mv
+  let stage2_mv = $stage2_mv
   let latch_mv = 1000 * $latch_at_trip / $g
+  let decided = flipped * settled
 
   if flipped lt 0.5
     echo "search never flipped: the decision stayed the same across the whole 4 mV window"
@@ -216,7 +225,7 @@ else
   let gain_top = $gain_top
   let gain_1 = $gain_1
   let gain_2 = $gain_2
-  print residual_mv search_mv raw_mv stage1_mv stage2_mv latch_mv g gain_top gain_1 gain_2 recovery_ns op_moved_mv flipped
+  print residual_mv search_mv raw_mv stage1_mv stage2_mv latch_mv g gain_top gain_1 gain_2 recovery_ns op_moved_mv decided
 end
 .endc
 .end

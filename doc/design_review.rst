@@ -132,7 +132,8 @@ of the plan for the drawn comparator core.
      - serious
      - Dynamic output inverters: a device on the strobe resets each set line, and in evaluation the line
        is an inverter of its latch node with a weak pull-down.
-     - latch bench at 1 and 0.2 mV of both signs, in reset and through tracking cycles with no strobe.
+     - latch bench at 1 and 0.2 mV of both signs, in reset and through a tracking gap with no strobe in
+       each state of dec, with a 20 fC pulse on dec in each gap; the planted fault latch_sr_hold.
    * - V4
      - The latch bench decided at 0.47 V of input common mode from a stand-in diode, while the bias
        block gave 0.76 to 0.96 V.
@@ -145,8 +146,12 @@ of the plan for the drawn comparator core.
        minus 1.99 mV.
      - serious
      - A search that never flips, ends on a bound or meets a latch with no valid at a 1 mV input prints
-       a residual of 1000 mV. A planted fault in blocks/latch.sp must fail offset_residual.
-     - offset bench; the [[fault]] entry on the latch.
+       a residual of 1000 mV and decided = 0. The own row offset_decided holds the yield of decided
+       searches to 1. The planted latch fault (tail on the inverted strobe) is caught by offset_decided
+       and decision_time. Aimed at offset_residual it is a listed miss, because the equal residuals of a
+       dead latch have no spread and sign-off reads them as an error, not a failure.
+     - offset bench; the [[fault]] entries latch_tail_phase, latch_tail_phase_decided and
+       latch_tail_phase_decision.
    * - V6
      - The cmfb bench's decision state left the top plates and preamp2's inputs floating in .op.
      - serious

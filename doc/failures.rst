@@ -209,3 +209,21 @@ its inverter, a floating dummy bar end, a short inp trunk). The resistor tops no
 the bars share one pSD, EXTBlock and SalBlock cover, pads take no automatic vias, and each open was drawn
 through.
 
+Dead latch not caught by a sigma
+--------------------------------
+In the clean-clone run of the sign-off, the planted latch fault (both tail devices on the inverted strobe)
+made the offset bench print its failing residual of 1000 mV at every sample, as intended, but a sigma of 30
+equal values is zero, and sign-off reads equal samples as an error rather than a failure, so the fault was
+not counted as caught. The bench now prints decided (1 when the search flipped inside its window from a
+settled operating point, else 0) beside the stored offsets of each stage, and the own row offset_decided
+holds its yield to 1. The fault aimed at offset_residual stays on the pending list as a miss.
+
+Floating decision passed the latch bench
+----------------------------------------
+A latch with one device of its SR latch left out (xdecn2, which holds dec low) passed the latch bench, which
+checked the hold through the tracking gap only with dec high and with nothing disturbing it. The floating
+node kept its charge for the whole 600 ns gap. The bench now has a tracking gap in each state, puts a 20 fC
+current pulse (10 uA for 2 ns) on dec in each, and requires dec back at its rail after the pulse. The held
+latch gives way by at most 52 mV and returns within 5 ns at all six corners; the latch with xdecn2 removed
+flips and stays flipped, and is kept as the planted fault latch_sr_hold.
+
