@@ -68,8 +68,29 @@ it2 0 cm2 dc 0 ac {ti2}
 rdec dec 0 1k
 xff q qn strobe dec 0 vdd 0 sg13g2_dfrbp_1
 
-* gmin stepping meets the bias cell's start-up near a gmin of 50 nS, where the reference turns on within one
-* step. 100 newton iterations a step often miss the far side
+* only the first operating point starts from nothing. its gmin stepping must cross the bias cell's start-up
+* near a gmin of 50 nS, where the reference turns on within one step, and that step often failed. every later
+* one starts warm (warm = 1), from nodesets at the last operating point found, and newton alone converges.
+* the unloaded outputs (valid, q, qn) are seeded too, since without them newton went to nan
+.param warm=0
+.param seed_cm1=0 seed_cm2=0 seed_topp=0 seed_topn=0 seed_pbias=0 seed_vlcm=0 seed_weak2=0
+.param seed_ngate=0 seed_ndrain=0 seed_nres=0 seed_ncasc=0 seed_nstack=0 seed_kick=0
+.param seed_o1p=0 seed_o1n=0 seed_i2p=0 seed_i2n=0 seed_o2p=0 seed_o2n=0 seed_lp=0 seed_ln=0
+.param seed_sp1=0 seed_sn1=0 seed_sp2=0 seed_sn2=0 seed_tail=0 seed_dec=0 seed_valid=0 seed_q=0
+.param seed_qn=0
+.if (warm == 1)
+.nodeset v(cm1)={seed_cm1} v(cm2)={seed_cm2} v(topp)={seed_topp} v(topn)={seed_topn}
++ v(pbias)={seed_pbias} v(vlcm)={seed_vlcm} v(weak2)={seed_weak2}
++ v(xbias.ngate)={seed_ngate} v(xbias.ndrain)={seed_ndrain} v(xbias.nres)={seed_nres}
++ v(xbias.ncasc)={seed_ncasc} v(xbias.nstack)={seed_nstack} v(xbias.kick)={seed_kick}
++ v(xcmp.o1p)={seed_o1p} v(xcmp.o1n)={seed_o1n} v(xcmp.i2p)={seed_i2p} v(xcmp.i2n)={seed_i2n}
++ v(xcmp.o2p)={seed_o2p} v(xcmp.o2n)={seed_o2n} v(xcmp.lp)={seed_lp} v(xcmp.ln)={seed_ln}
++ v(xcmp.xpre1.sp)={seed_sp1} v(xcmp.xpre1.sn)={seed_sn1} v(xcmp.xpre2.sp)={seed_sp2}
++ v(xcmp.xpre2.sn)={seed_sn2} v(xcmp.xlat.tail)={seed_tail} v(dec)={seed_dec} v(valid)={seed_valid}
++ v(q)={seed_q} v(qn)={seed_qn}
+.endif
+
+* newton takes 80 to 800 iterations from a warm start, and a gmin step across the start-up more than 100
 .options itl1=1000 itl2=1000
 
 .control
@@ -79,6 +100,16 @@ set num_threads=1
 optran 1 1 1 0 10u 0
 set strict_errorhandling
 
+* each seeded node and its parameter
+set seeds = ( cm1 seed_cm1 cm2 seed_cm2 topp seed_topp topn seed_topn pbias seed_pbias vlcm seed_vlcm )
+set seeds = ( $seeds weak2 seed_weak2 xbias.ngate seed_ngate xbias.ndrain seed_ndrain xbias.nres seed_nres )
+set seeds = ( $seeds xbias.ncasc seed_ncasc xbias.nstack seed_nstack xbias.kick seed_kick )
+set seeds = ( $seeds xcmp.o1p seed_o1p xcmp.o1n seed_o1n xcmp.i2p seed_i2p xcmp.i2n seed_i2n )
+set seeds = ( $seeds xcmp.o2p seed_o2p xcmp.o2n seed_o2n xcmp.lp seed_lp xcmp.ln seed_ln )
+set seeds = ( $seeds xcmp.xpre1.sp seed_sp1 xcmp.xpre1.sn seed_sn1 xcmp.xpre2.sp seed_sp2 )
+set seeds = ( $seeds xcmp.xpre2.sn seed_sn2 xcmp.xlat.tail seed_tail dec seed_dec valid seed_valid )
+set seeds = ( $seeds q seed_q qn seed_qn )
+
 * top-plate coupling k, from the bottom plates to the top plates in the decision state
 alterparam track = 0
 reset
@@ -87,6 +118,13 @@ let cm1_now = v(cm1)
 let vcm_now = v(vcm)
 set cm1_now = $&cm1_now
 set vcm_now = $&vcm_now
+set rest = ( $seeds )
+while $#rest > 0
+  let value = v($rest[1])
+  alterparam $rest[2] = $&value
+  shift rest 2
+end
+alterparam warm = 1
 alterparam topbias = $cm1_now
 alterparam kac = 1
 reset
@@ -105,6 +143,12 @@ repeat 2
   op
   let cm1_now = v(cm1)
   set cm1_now = $&cm1_now
+  set rest = ( $seeds )
+  while $#rest > 0
+    let value = v($rest[1])
+    alterparam $rest[2] = $&value
+    shift rest 2
+  end
 end
 let shift_mv = 1000 * $k_top * ($vcm_now - 0.6)
 let top_bias_error_mv = 1000 * ((v(topp) + v(topn)) / 2 - v(cm1)) - shift_mv
@@ -122,10 +166,19 @@ let moved = max(max(abs(v(cm1)[length(time) - 1] - v(cm1)[0]), abs(v(cm2)[length
 let op_moved_mv = 1000 * max(moved, abs(v(xcmp.o2p)[length(time) - 1] - v(xcmp.o2p)[0]))
 set op_moved_mv = $&op_moved_mv
 
-* each loop: a voltage run and a current run, then T = -h zl / (zl + zs) from the two
-foreach mode 1 0
+* each loop: a voltage run and a current run, then T = -h zl / (zl + zs) from the two, each run warm from
+* its state's own operating point
+foreach mode 0 1
+  alterparam track = $mode
+  reset
+  op
+  set rest = ( $seeds )
+  while $#rest > 0
+    let value = v($rest[1])
+    alterparam $rest[2] = $&value
+    shift rest 2
+  end
   foreach stage 1 2
-    alterparam track = $mode
     alterparam tv$stage = 1
     alterparam ti$stage = 0
     reset

@@ -181,10 +181,12 @@ of the plan for the drawn comparator core.
      - The offset and cmfb operating points converged only by the transient fallback.
      - minor
      - Each bench starts its transient, or a check transient, from the .op with every source held and
-       fails when a watched node moves by 1 mV or more. The SR latch holding dec starts from a nodeset.
-     - offset bench (op_moved_mv), cmfb and noise benches (op_moved_mv). Open: at ss some of the cmfb
-       bench's ac runs still reach their operating point by the fallback, and their points are not checked
-       (listed as cmfb_op_fallback).
+       fails when a watched node moves by 1 mV or more. The SR latch holding dec starts from an .ic. The
+       cmfb bench turns the transient fallback off (a failed operating point voids the run), starts every
+       operating point after the first from nodesets at the last one found, holds dec low through 1 kohm
+       and the flop in reset, and fails when dec or q is not at a rail.
+     - offset bench (op_moved_mv), noise bench (op_moved_mv), cmfb bench (op_moved_mv,
+       hold_from_rail_mv): 27 cmfb runs at six corners with no transient fallback.
    * - H1
      - A whole-ADC frame at tt with vin = -0.58 mV aborted with 'Timestep too small' at vrefp, 50 ns
        after eoc.

@@ -227,3 +227,14 @@ current pulse (10 uA for 2 ns) on dec in each, and requires dec back at its rail
 latch gives way by at most 52 mV and returns within 5 ns at all six corners; the latch with xdecn2 removed
 flips and stays flipped, and is kept as the planted fault latch_sr_hold.
 
+Operating points of the cmfb bench
+----------------------------------
+At ss_1p08V_m20C and vcm 0.6 V the cmfb bench's k run, both top-plate passes and all four decision-state ac
+runs reached their operating point only by ngspice's transient fallback, whose answer was not a DC point
+(stage-2 bias error 0.74 mV against 0.0017 mV when converged). Gmin stepping stalls where the bias cell's
+reference turns on, the SR latch holding dec and the flop's slave are bistable, and the unloaded outputs
+(valid, q, qn) send Newton to NaN unless seeded. The bench now turns the fallback off so that a failed
+operating point voids the run, starts every operating point after the first from nodesets at the last one
+found, raises the iteration limits to 1000, holds dec low through 1 kohm with the flop in reset, and fails
+when dec or q is not at a rail. The phase margins are unchanged except at that point (69.50 to 69.54 deg).
+
