@@ -55,6 +55,11 @@ xleoc eoc 0 cparasitic c=10f
 * kit's psp models to nan, which every later fallback then starts from and fails on
 .options noopiter
 
+* gmin stepping from nothing stalls where the bias cell's reference turns on, and at the slow cold corner it
+* failed at some inputs. a nodeset near the cell's running point carries it across
+.nodeset v(xadc.pbias)=0.63 v(xadc.vlcm)=0.44 v(xadc.xbias.ngate)=0.21 v(xadc.xbias.ndrain)=0.26
++ v(xadc.xbias.nres)=0.064 v(xadc.xbias.ncasc)=0.57 v(xadc.xbias.nstack)=0.25 v(xadc.xbias.kick)=0.007
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -81,6 +81,12 @@ Results
      - 35.3
      - 37.4
      - 30 (budget)
+   * - latch, decision_time at 1 mV, every hold check passed (latch)
+     - 4.70 ns
+     - 2.55 ns
+     - 4.17 ns
+     - 2.83 ns
+     - 8 ns
 
 No block stopped working and no row was missed at these crossings, so no case was added as a row.
 
@@ -111,6 +117,19 @@ it ran on. Codes are given with the ideal code in parentheses.
      - comparator and latch as schematics, the final latch, pad capacitance, without noopiter
      - 512, 732 and 958, each ideal; -0.2602 and -0.5213 V lost their operating point (listed as an open
        item, adc_any_input)
+   * - ``make adc-vcm`` again
+     - extracted comparator (merged fingers) and latch, pad capacitance, noopiter, no bias nodeset
+     - 18 of 20 frames finished, codes as below; at ss_1p08V_m20C, vcm 0.65 V the inputs -0.5213 and
+       +0.5228 V lost their operating point
+   * - ``make adc-vcm`` with the bias nodeset (the final decks)
+     - extracted comparator (merged fingers) and latch
+     - 20 of 20 frames finished. At every point 67 (67), 290 (289), 513 (512), 732 (732), 958 (958); the
+       worst code error is 0.561 LSB. The two codes one above the ideal come from the drawn core's
+       systematic offset, as in the sign-off rows. Power 133.1 to 134.1 uW at ss, 199.0 to 199.9 uW at tt
+   * - adc bench at vin = 0.2587 V at the crossings ss_1p08V_m20C_bcs, ff_1p08V_85C and ff_1p32V_85C_wcs
+     - extracted comparator (merged fingers) and latch, with the bias nodeset
+     - 732 (732) at all three, 0.257 LSB; power 153.7 to 246.2 uW. Before the nodeset the
+       ss_1p08V_m20C_bcs frame lost its operating point
    * - ``make fullscale-step``: -0.59 V then +0.59 V in two frames back to back at ss_1p08V_m20C
      - comparator and latch as schematics, before the reference pad capacitance
      - 8 (8) then 1015 (1015), both 0.03 LSB from the ideal

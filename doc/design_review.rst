@@ -195,8 +195,9 @@ of the plan for the drawn comparator core.
        the previous iterate, so no retry recovers (the failure note on the NaN Newton step). The whole-ADC
        decks skip that step (noopiter), give each reference pin the 200 fF of its pad and stop 35 ns after
        eoc, once the code is read.
-     - adc bench; make midscale (eight inputs within 2 LSB of mid-scale at tt) and make adc-vcm. Open: at
-       ss with vcm 0.55 V some inputs still lose the operating point (listed as adc_any_input).
+     - adc bench; make midscale (eight inputs within 2 LSB of mid-scale at tt) and make adc-vcm (20 of 20
+       frames finished); the adc bench at the three crossing corners. A nodeset on the bias cell carries
+       the slow cold operating point across the reference's start-up.
    * - D1
      - A latch pair of two fingers a side on shared diffusion gives one side two drain strips and the
        other one.

@@ -142,8 +142,12 @@ so the 1,024 series resistor nodes are not the cause. noopiter rescued one opera
 without the pad capacitance, lost 4 of 10 operating points at ss with vcm 0.55 and 0.65 V, so it is no cure.
 The decks now skip the plain Newton step (noopiter),
 stop 35 ns after eoc once the code is read, and give each reference pin the 200 fF of a pad. Every frame
-of the sign-off runs finishes with these. Frames at ss_1p08V_m20C and vcm 0.55 V still lose their
-operating point at some inputs, and this stays on the list of open items.
+of the sign-off runs finished with these, but at ss_1p08V_m20C frames still lost their operating point at
+some inputs (2 of the 10 adc-vcm frames at ss, and the crossing ss_1p08V_m20C_bcs at 0.2587 V). There
+dynamic gmin stepping stalls where the bias cell's reference turns on, as in the cmfb bench. The decks now
+give the bias cell's nodes a nodeset near their running point. With it, operating points alone at ss with
+res and cap wcs and bcs, vcm 0.55, 0.6 and 0.65 V and the five locked inputs all converged (30 of 30, one of
+them failing without the nodeset), and all 20 adc-vcm frames and the three adc crossing frames finished.
 
 Gain lost in the extraction
 ---------------------------
