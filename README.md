@@ -26,21 +26,18 @@ from its Magic extraction in every bench that holds it. Its layout is shown in d
 ## Results
 
 Every row below was simulated in ngspice 45 on the kit's models by the run of `.ci/run` on a clean clone
-of commit ab4082e (`signoff run signoff/banos.toml` and `signoff run signoff/comparator.toml`). The
-comparator and the latch are their Magic extractions (the comparator's with its parallel fingers merged),
-the rest are schematics with estimated wire loads. Offsets are the sigma of 30 fixed-seed mismatch samples
-at each corner and vcm. The offset rows come from runs of the offset bench made after two fixes to it
-(`signoff sim signoff/banos.toml offset --corner ss_1p08V_m20C`, then `--corner tt_1p20V_27C,ff_1p32V_85C`):
-in the clean-clone run one ss sample at every vcm failed the bench's own settle check and one aborted after
-the recovery step (doc/failures.rst), so those rows had no value there. `.ci/run` was not run again whole
-after the fixes.
+of commit 2adadbe (`signoff run signoff/banos.toml`, SIGNOFF OPEN with only issue 7's rows and one listed
+fault miss open, and `signoff run signoff/comparator.toml`, SIGNOFF PASS). The comparator and the latch are
+their Magic extractions (the comparator's with its parallel fingers merged), the rest are schematics with
+estimated wire loads. Offsets are the sigma of 30 fixed-seed mismatch samples at each corner and vcm.
 
 | Row | Limit | Result | Worst at | Source, bench |
 |---|---|---|---|---|
 | Residual comparator offset after cancellation, sigma, vcm 0.55 to 0.65 V | 0.4 mV (stretch 0.2) | 0.108 mV (0.073 to 0.108) | ff_1p32V_85C, vcm 0.55 V | extracted, offset |
 | Offset before cancellation, sigma (printed only) | | 0.66 to 0.74 mV | | extracted, offset |
+| Offset searches that decided from a settled operating point (own row offset_decided) | every sample | 30 of 30 at every corner and vcm | | extracted, offset |
 | Comparator input noise, estimate from .noise, latch term included | 250 uV | 87.6 uV (60.9 to 87.6) | ss_1p08V_m20C | extracted, noise |
-| Latch decision time at 1 mV | 8 ns | 4.70 ns (5.10 ns at 0.2 mV) | ss_1p08V_m20C | extracted latch, latch |
+| Latch decision time at 1 mV, every reset, tracking and hold check passed | 8 ns | 4.70 ns (5.10 ns at 0.2 mV) | ss_1p08V_m20C | extracted latch, latch |
 | CMFB loop phase margin, both stages, tracking and decisions | 60 deg | 67.3 deg (67.3 to 71.9) | tt_1p20V_27C, vcm 0.65 V | extracted, cmfb |
 | CMFB start-up from 0 V, 100 ns and 1 ms supply ramps | 1000 ns | 595 ns (310 to 595) | ss_1p08V_m20C | extracted, startup |
 | Code error at typical, five DC inputs | 1 LSB | 0.561 LSB | tt_1p20V_27C, vin 0.0011 V | extracted core, adc |
@@ -55,7 +52,7 @@ after the fixes.
 The codes at every corner are 67, 290, 513, 732 and 958 for the five inputs, against the ideal 67, 289, 512,
 732 and 958: the drawn core's systematic offset (about -0.2 mV at vcm 0.6 V) moves the two inputs that lie
 closest to a code edge by one code. The power is 194.5 uW from vdd, 0.74 uW from vrefp, 0.25 uW from vrefn,
-0.07 uW from vcm and 4.23 uW from the clock source, each counted as a cost whichever way its charge flows.
+0.07 uW from vcm and 4.22 uW from the clock source, each counted as a cost whichever way its charge flows.
 The gate-to-gate gain G is 33.0, 39.3 and 43.0 at ff, tt and ss on the merged extraction (noise bench).
 
 Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which
@@ -118,16 +115,27 @@ After reset is released the logic starts at edge 18, so the first edge 6 comes 4
 | Bench | What it does |
 |---|---|
 | benches/adc.sp | whole ADC on transistors with the synthesised logic, one frame after reset at {vin} through 1 kohm a side; measure/frame.py gives code, code error and the power of each source |
-| benches/offset.sp | comparator cell behind the real switches and one 512-unit cap_cmim a side: tracks at 0.6 V, releases in the frame's order, moves the bottom plates to {vcm}, then an 8-strobe search around a two-frame estimate finds the trip point; prints the residual, the raw offset of each stage, G and the recovery from a 300 mV residue |
+| benches/offset.sp | comparator cell behind the real switches and one 512-unit cap_cmim a side: tracks at 0.6 V, releases in the frame's order, moves the bottom plates to {vcm}, then an 8-strobe search around a two-frame estimate finds the trip point; prints the residual, decided (1 when the search flipped inside its window from a settled operating point), the raw offset of each stage, G and the recovery from a 300 mV residue |
 | benches/noise.sp | .noise on the comparator cell in the decision state, az0 and az1 gated by 30 nA replicas from cm1 and cm2, integrated from 500 kHz to 10 times the -3 dB band, times sqrt 2 for the stored sample, plus a latch cell's own input noise in evaluation over G |
-| benches/latch.sp | latch cell reset to the bias block's vlcm through a TG of az2's size and driven through Cos2, 1 mV and 0.2 mV of both signs, reset and tracking cycles, loaded by a sg13g2_dfrbp_1 |
-| benches/cmfb.sp | each stage's common-mode loop gain by Tian's injection between the cm and cmt pins, in tracking and in decisions (az1 on a 30 nA replica, top plates held at k (vcm - 0.6) off preamp1's cm) |
+| benches/latch.sp | latch cell reset to the bias block's vlcm through a TG of az2's size and driven through Cos2, 1 mV and 0.2 mV of both signs, reset, and a tracking gap with dec high and one with dec low, each with a 20 fC pulse on dec that a held latch must restore, loaded by a sg13g2_dfrbp_1 |
+| benches/cmfb.sp | each stage's common-mode loop gain by Tian's injection between the cm and cmt pins, in tracking and in decisions (az1 on a 30 nA replica, top plates held at k (vcm - 0.6) off preamp1's cm); ngspice's transient fallback is off, so an operating point that does not converge voids the run |
 | benches/startup.sp | every node at 0 V, reset held, supply ramps of 100 ns and 1 ms; each cm against the conducting operating point and the reference current against 5 to 10 uA |
 | benches/adc_step.sp | two whole-ADC frames back to back with a full-scale input step between them |
 
 Each bench that starts from an operating point checks that no watched node moves from it while every source
 is held, and fails its figure otherwise, so an operating point left unsettled by ngspice's transient
 fallback is a failed run.
+
+## Planted faults
+
+Each patch in tests/faults/ is applied by the sign-off to a copy of the project, which is rebuilt and must
+then fail the check named.
+
+| Patch | Fault | Caught by |
+|---|---|---|
+| latch_tail_phase.patch | both latch tail devices on the inverted strobe, a latch that never decides | offset_decided and decision_time; aimed at offset_residual it is a listed miss, because equal residuals have no sigma |
+| latch_sr_hold.patch | the SR latch without the device that holds dec low | decision_time, through the latch bench's 20 fC pulse on dec |
+| layout_cos1_side.patch | one Cos1 unit of the drawn core wired to the other side | LVS of signoff/comparator.toml |
 
 ## Use
 
@@ -155,8 +163,9 @@ within 2 LSB of mid-scale at tt) and `make offset-seed` (the offset rows with 60
 One whole-ADC frame on the extracted core (1.16 us of transient with a 2 ns largest step, one thread) takes
 about 6.2 CPU minutes. One offset sample (two gain frames, eight search frames and the recovery frame) takes
 25 s on the merged-finger extraction of the comparator, against 69 s on Magic's per-finger netlist and 20 s on
-the schematic. The clean-clone run of `.ci/run` took 4067 s (68 minutes) of wall time on 8 cores, 3749 s of
-it in the converter's rows (270 offset samples and 21 whole-ADC frames) and 276 s in its planted latch fault.
-That run shared the cores with up to five other simulations, so a run on an idle machine is shorter; the aim
-of 30 minutes is not met, mostly because an extracted offset sample costs 25 s where a schematic one cost 20 s
-and a frame 6.2 CPU minutes, and because the longest bench, the whole-ADC frame, holds 21 runs.
+the schematic. The clean-clone run of `.ci/run` on commit 2adadbe took 2684 s (45 minutes) of wall time on
+8 cores, 1983 s of it in the converter's rows (270 offset samples and 21 whole-ADC frames) and 669 s in its
+four planted faults. The aim of 30 minutes is missed by 15 minutes, because an extracted offset sample costs
+25 s where a schematic one cost 20 s, a frame costs 6.2 CPU minutes and the whole-ADC bench holds 21 runs,
+and because each of the two faults aimed at the offset rows rebuilds the extraction and runs the offset
+bench again.
