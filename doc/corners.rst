@@ -133,6 +133,15 @@ it ran on. Codes are given with the ideal code in parentheses.
    * - ``make fullscale-step``: -0.59 V then +0.59 V in two frames back to back at ss_1p08V_m20C
      - comparator and latch as schematics, before the reference pad capacitance
      - 8 (8) then 1015 (1015), both 0.03 LSB from the ideal
+   * - ``make offset-seed``: the offset bench with 60 samples of seed 7 at the three sign-off corners and
+       vcm 0.55, 0.6 and 0.65 V
+     - extracted comparator (merged fingers) and latch, the final benches
+     - 537 of 540 runs gave a value, so the sign-off would read the offset rows as not measured. Three
+       recovery frames aborted with 'Timestep too small' 1.4 to 2.6 ns after their 1 ns step (ss vcm 0.6 V
+       sample 18, ss vcm 0.65 V sample 20, tt vcm 0.65 V sample 19), after the search had printed its
+       residual. Every search decided. The sigma of the 60 printed residuals is 0.090 to 0.101 mV at ss,
+       0.098 to 0.103 mV at tt and 0.127 to 0.128 mV at ff (limit 0.4, stretch 0.2), and of the raw offset
+       0.71 to 0.83 mV. Listed as an open item, offset_recovery_step
    * - ``codes_recovery`` points, -0.299707 and +0.299707 V at ss_1p08V_m20C
      - extracted comparator (per finger) and latch
      - 256 (256) and 767 (767), 0.25 LSB each

@@ -242,3 +242,12 @@ operating point voids the run, starts every operating point after the first from
 found, raises the iteration limits to 1000, holds dec low through 1 kohm with the flop in reset, and fails
 when dec or q is not at a rail. The phase margins are unchanged except at that point (69.50 to 69.54 deg).
 
+Recovery frame lost with another seed
+-------------------------------------
+With 60 samples of seed 7, 3 of 540 offset runs aborted with 'Timestep too small' 1.4 to 2.6 ns after the
+recovery frame's 1 ns step, at vinp or vrefp, as in the whole-ADC frames. A 3 ns step let all three run
+through, and a 0.05 ns largest step did not. The step's breakpoints lie in every search frame too, so the
+3 ns step also moved the search result of two of the three samples (0.027 to -0.004 mV and 0.218 to
+0.015 mV), which shows that the search near the trip point depends on the time steps around the strobe by
+up to 0.2 mV in a sample. Neither is mended yet: both are listed as offset_recovery_step.
+

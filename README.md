@@ -54,6 +54,8 @@ The codes at every corner are 67, 290, 513, 732 and 958 for the five inputs, aga
 closest to a code edge by one code. The power is 194.5 uW from vdd, 0.74 uW from vrefp, 0.25 uW from vrefn,
 0.07 uW from vcm and 4.22 uW from the clock source, each counted as a cost whichever way its charge flows.
 The gate-to-gate gain G is 33.0, 39.3 and 43.0 at ff, tt and ss on the merged extraction (noise bench).
+With 60 samples of another seed (`make offset-seed`, doc/corners.rst) the residual sigma is at most
+0.128 mV (ff), but 3 of the 540 runs lost their recovery frame after the search, which is an open item.
 
 Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which
 `.ci/run` prints. The datasheet (doc/datasheet.rst) lists every figure with its run, corner and source,
