@@ -220,7 +220,17 @@ made the offset bench print its failing residual of 1000 mV at every sample, as 
 equal values is zero, and sign-off reads equal samples as an error rather than a failure, so the fault was
 not counted as caught. The bench now prints decided (1 when the search flipped inside its window from a
 settled operating point, else 0) beside the stored offsets of each stage, and the own row offset_decided
-holds its yield to 1. The fault aimed at offset_residual stays on the pending list as a miss.
+holds its yield to 1. The fault aimed at offset_residual stays on the pending list as a miss. The search
+loop's own measurement of dec was first also named decided, so the figure was printed nine times a run and
+had no value; it is now named dec_end.
+
+Latch fault with a large random offset
+--------------------------------------
+A planted fault that raises the latch's random offset past the offset row was tried first: the latch
+pair at the kit's minimum size. With 0.3 um fingers of 0.13 um length the residual sigma at tt_1p20V_27C
+and vcm 0.55 V was 0.30 mV on the schematic, still under the 0.4 mV limit, since the preamplifier gain of
+about 39 divides the latch's offset. With 0.15 um fingers Magic's extraction of the drawing had not finished
+after 20 minutes and was stopped. Neither was kept; the dead latch above is the planted latch fault.
 
 Floating decision passed the latch bench
 ----------------------------------------

@@ -26,8 +26,9 @@ from its Magic extraction in every bench that holds it. Its layout is shown in d
 ## Results
 
 Every row below was simulated in ngspice 45 on the kit's models by the run of `.ci/run` on a clean clone
-of commit 2adadbe (`signoff run signoff/banos.toml`, SIGNOFF OPEN with only issue 7's rows and one listed
-fault miss open, and `signoff run signoff/comparator.toml`, SIGNOFF PASS). The comparator and the latch are
+of commit 2adadbe (`signoff run signoff/banos.toml`, SIGNOFF OPEN, where the open items are the rows not
+built yet (DNL, INL, model agreement, the SAR bench, the reset test and the flow) and one listed fault miss,
+and `signoff run signoff/comparator.toml`, SIGNOFF PASS). The comparator and the latch are
 their Magic extractions (the comparator's with its parallel fingers merged), the rest are schematics with
 estimated wire loads. Offsets are the sigma of 30 fixed-seed mismatch samples at each corner and vcm.
 
