@@ -4,7 +4,8 @@ VIN ?= 0.1
 CONFIG ?= signoff/banos.toml
 CONFIGS = signoff/banos.toml signoff/comparator.toml
 
-.PHONY: all rtl layout extracted rules convert pytest signoff check clean crossings offset-seed
+.PHONY: all rtl layout extracted rules convert pytest signoff check clean crossings offset-seed \
+	model linearity sar reset flow plots datasheet
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
@@ -58,6 +59,29 @@ offset-seed: rtl layout extracted
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# the model and logic benches one at a time, while designing
+model: rtl layout extracted
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+linearity: layout extracted
+	signoff sim $(CONFIG) linearity --corner tt_1p20V_27C --samples 10
+
+sar reset:
+	$(PYTHON) tb/run.py $@
+
+flow:
+	$(PYTHON) flow/flow.py
+
+# the datasheet and its plots from a finished sign-off run of banos.toml
+RUN ?= signoff run signoff/banos.toml
+SPEC ?= build/signoff/banos/spec
+
+plots:
+	$(PYTHON) doc/plots.py $(SPEC)
+
+datasheet:
+	$(PYTHON) doc/datasheet.py $(SPEC) --run "$(RUN)"
 
 # the kit's lu.b and wide-metal spacing, measured again by the project's own script
 rules: layout

@@ -1,1 +1,1 @@
-"""Measurements on Banos simulation output: codes, code error, power."""
+"""Measurements on Banos simulation and model output: codes, code error, power, DNL, INL and spectrum."""

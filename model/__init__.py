@@ -1,0 +1,1 @@
+"""The real-number model of Banos, its block simulations and the benches that run it."""
