@@ -52,23 +52,26 @@ of the plan for the drawn comparator core.
      - serious
      - Mid-rail switches use lengths with a low threshold (0.3 um for az0, az1 and the vcm nmos). The cmfb
        bench keeps the real input gates, az0, source and DAC behind the top plates.
-     - cmfb bench at every corner; the full-scale step between two frames is not built yet (listed as pending).
+     - cmfb bench at every corner; make fullscale-step, two frames with a full-scale step at ss_1p08V_m20C
+       (recorded in the corners notes).
    * - R6
      - DAC settling and preamp recovery from a saturated residue shared the 25 ns window.
      - minor
      - DAC 10 ns and recovery 15 ns from a 300 mV residue.
-     - not built yet: the recovery time is not printed (listed as pending, with C5).
+     - offset bench prints recovery_ns from a 300 mV residue; own row codes_recovery at ss_1p08V_m20C.
    * - R7
      - eoc was both on a code change and every frame, and the code register loaded a stale LSB.
      - minor
      - eoc is high for cycle 18 of every frame, and the code register loads {sar[9:1], decision}.
-     - the SAR control's transistor run over three frames with a repeated code; the self-checking bench
-       is not built yet (listed as pending).
+     - SAR bench (tb/sar_tb.sv, rows sar_bench and sar_bench_checks): one eoc a frame with codes repeated
+       over three frames, code[0] against the last decision for odd and even codes; planted fault
+       sar_code_early.
    * - R8
      - Under the old order the stored kT/C came from the floating bottom-plate node, not the full DAC.
      - minor
      - Removed by the order of R1, since az0 samples on the full DAC.
-     - the model is not built yet (listed as pending).
+     - the model draws each side's kT/C from its total capacitance, taken by .ac from the DAC at the
+       corner (model bench, row model_agreement).
    * - R9
      - The CI estimate of 30 whole-ADC runs and 270 offset runs came to 30 to 45 minutes.
      - minor

@@ -261,3 +261,18 @@ through, and a 0.05 ns largest step did not. The step's breakpoints lie in every
 0.015 mV), which shows that the search near the trip point depends on the time steps around the strobe by
 up to 0.2 mV in a sample. Neither is mended yet: both are listed as offset_recovery_step.
 
+
+Noise bench on a mismatch sample
+--------------------------------
+The first linearity bench ran the comparator's noise bench at the DAC's mismatch sample, and every sample
+failed: the noise bench takes the lone latch's own noise at its balanced point and voids the run when its
+nodes are split by 1 mV or more, and the sample's own latch offset split them by 4.0 mV. The noise figures
+are a nominal estimate, as in the noise row, so the model's block simulations now run the noise bench on the
+corner's nominal devices (the header's mismatch sections taken off) and keep the sample's draw for the DAC.
+
+Frame cost counted across threads
+---------------------------------
+The first model bench printed 1701 CPU seconds for one whole-ADC frame at tt_1p20V_27C. It read the CPU time
+of its child processes before and after each run, and the five frames run at once, so each frame counted the
+others' time too. Each ngspice run's own resource usage is now read when it is waited for, which gives 417 s
+at ss_1p08V_m20C and 411 s at ff_1p32V_85C.

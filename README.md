@@ -25,12 +25,13 @@ from its Magic extraction in every bench that holds it. Its layout is shown in d
 
 ## Results
 
-Every row below was simulated in ngspice 45 on the kit's models by the run of `.ci/run` on a clean clone
-of commit 2adadbe (`signoff run signoff/banos.toml`, SIGNOFF OPEN, where the open items are the rows not
-built yet (DNL, INL, model agreement, the SAR bench, the reset test and the flow) and one listed fault miss,
-and `signoff run signoff/comparator.toml`, SIGNOFF PASS). The comparator and the latch are
-their Magic extractions (the comparator's with its parallel fingers merged), the rest are schematics with
-estimated wire loads. Offsets are the sigma of 30 fixed-seed mismatch samples at each corner and vcm.
+Every row below is from the run of `.ci/run` on a clean clone of commit f152d33 (`signoff run
+signoff/banos.toml`, SIGNOFF OPEN, where the open items are a listed fault miss and the lost recovery frames of another seed, and `signoff run signoff/comparator.toml`, SIGNOFF PASS). Circuit
+figures are from ngspice 45 on the kit's models, with the comparator and the latch as their Magic extractions
+(the comparator's with its parallel fingers merged) and the rest as schematics with estimated wire loads.
+Model figures are from the real-number model in Icarus, with its figures taken from block simulations on
+the same netlists at the same corner. Offsets are the sigma of 30 fixed-seed mismatch samples at each corner
+and vcm, and the model's linearity rows take ten seeded cap_cmim draws at tt_1p20V_27C.
 
 | Row | Limit | Result | Worst at | Source, bench |
 |---|---|---|---|---|
@@ -38,30 +39,38 @@ estimated wire loads. Offsets are the sigma of 30 fixed-seed mismatch samples at
 | Offset before cancellation, sigma (printed only) | | 0.66 to 0.74 mV | | extracted, offset |
 | Offset searches that decided from a settled operating point (own row offset_decided) | every sample | 30 of 30 at every corner and vcm | | extracted, offset |
 | Comparator input noise, estimate from .noise, latch term included | 250 uV | 87.6 uV (60.9 to 87.6) | ss_1p08V_m20C | extracted, noise |
-| Latch decision time at 1 mV, every reset, tracking and hold check passed | 8 ns | 4.70 ns (5.10 ns at 0.2 mV) | ss_1p08V_m20C | extracted latch, latch |
+| Latch decision time at 1 mV | 8 ns | 4.70 ns | ss_1p08V_m20C | extracted latch, latch |
 | CMFB loop phase margin, both stages, tracking and decisions | 60 deg | 67.3 deg (67.3 to 71.9) | tt_1p20V_27C, vcm 0.65 V | extracted, cmfb |
-| CMFB start-up from 0 V, 100 ns and 1 ms supply ramps | 1000 ns | 595 ns (310 to 595) | ss_1p08V_m20C | extracted, startup |
+| CMFB start-up from 0 V | 1000 ns | 595 ns (310 to 595) | ss_1p08V_m20C | extracted, startup |
 | Code error at typical, five DC inputs | 1 LSB | 0.561 LSB | tt_1p20V_27C, vin 0.0011 V | extracted core, adc |
 | Code error at every corner, five DC inputs | 2 LSB | 0.561 LSB | every corner, vin 0.0011 V | extracted core, adc |
 | Code error 1.5 LSB either side of +-0.3 V (own row codes_overload) | 2 LSB | 0.036 LSB, every code ideal | ss_1p08V_m20C | extracted core, adc |
 | Code error 0.25 LSB from the code edge at +-0.3 V (own row codes_recovery) | 0.5 LSB | 0.250 LSB, both codes ideal | ss_1p08V_m20C | extracted core, adc |
 | Power from supply, references, clock and reset, 1 MS/s | 500 uW | 199.8 uW | tt_1p20V_27C, vin 0.2587 V | extracted core, adc |
-| Comparator input noise on the drawn core (signoff/comparator.toml, SIGNOFF PASS with DRC, LVS and extraction) | 250 uV | 87.5 uV (61.2 to 87.5) | ss_1p08V_m20C | extracted per finger, noise |
-| DNL, INL, SNDR on the model, model agreement | | not built yet | | |
-| SAR bench, reset test, flow slack and violations | | not built yet | | |
+| Peak DNL, histogram of a ramp, 64 conversions a code | 0.5 LSB | 0.172 LSB (0.109 to 0.172) | sample 8, code 512 | model, linearity |
+| Peak INL, end-point | 1 LSB | 0.255 LSB (0.129 to 0.255) | sample 7, code 349 | model, linearity |
+| SNDR, coherent sine at -0.5 dBFS (stretch) | 59 dB | 60.9 dB (60.9 to 61.2) | sample 7 | model, linearity |
+| Model codes against transistor codes, five DC inputs | 1 LSB | 0 LSB at every corner | | model and extracted core, model |
+| SAR bench, failed checks | 0 | 0 of 61263 checks | | RTL with the model, sar |
+| Reset test, output bits at x or z | 0 | 0 | | RTL with the kit's cell models, reset |
+| Flow slack, worst setup and hold at slow and fast, 5 % derate | 0 ns | +0.129 ns (hold at fast) | fast | routed sar_ctrl, flow |
+| Flow routing DRC and antenna violations | 0 | 0 | | routed sar_ctrl, flow |
+| Comparator input noise on the drawn core (signoff/comparator.toml, with DRC, LVS and extraction) | 250 uV | 87.5 uV (61.2 to 87.5) | ss_1p08V_m20C | extracted per finger, noise |
 
 The codes at every corner are 67, 290, 513, 732 and 958 for the five inputs, against the ideal 67, 289, 512,
-732 and 958: the drawn core's systematic offset (about -0.2 mV at vcm 0.6 V) moves the two inputs that lie
-closest to a code edge by one code. The power is 194.5 uW from vdd, 0.74 uW from vrefp, 0.25 uW from vrefn,
-0.07 uW from vcm and 4.22 uW from the clock source, each counted as a cost whichever way its charge flows.
-The gate-to-gate gain G is 33.0, 39.3 and 43.0 at ff, tt and ss on the merged extraction (noise bench).
-With 60 samples of another seed (`make offset-seed`, doc/corners.rst) the residual sigma is at most
-0.128 mV (ff), but 3 of the 540 runs lost their recovery frame after the search, which is an open item.
+732 and 958: the drawn core's systematic offset (-0.19, -0.15 and -0.23 mV at tt, ss and ff at vcm 0.6 V)
+moves the two inputs that lie closest to a code edge by one code, and the model, which takes that offset from
+the offset bench, gives the same codes. Averaged over the five frames at tt_1p20V_27C, the power is 194 uW from vdd, 0.68 uW
+from vrefp, 0.23 uW from vrefn, 0.09 uW from vcm and 4.22 uW from the clock source, each counted as a cost
+whichever way its charge flows. The gate-to-gate gain G is 33.0, 39.3 and 43.0 at ff, tt and ss (noise bench). With 60 samples of
+another seed (`make offset-seed`, doc/corners.rst) the residual sigma is at most 0.128 mV (ff), but 3 of the
+540 runs lost their recovery frame after the search, which is an open item.
 
 Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which
 `.ci/run` prints. The datasheet (doc/datasheet.rst) lists every figure with its run, corner and source,
-doc/corners.rst the crossings and the long sweeps, and doc/design_review.rst the review findings with the
-runs that cover them.
+with the power split, DNL and INL against code (doc/linearity.png), the spectrum (doc/spectrum.png) and the
+offset histogram (doc/offset.png). doc/corners.rst holds the crossings and the long sweeps, and
+doc/design_review.rst the review findings with the runs that cover them.
 
 ## Ports
 
@@ -109,9 +118,27 @@ After reset is released the logic starts at edge 18, so the first edge 6 comes 4
 | blocks/bias.sp | beta multiplier with a start-up device, 3-unit pbias diode and the vlcm diode of the latch pair's length |
 | blocks/adc.sp | top level: sar_ctrl netlist, bias, comparator, two cdac, 20 bpswitch |
 | rtl/sar_ctrl.sv | SAR control; rtl/synth.tcl and rtl/spice_netlist.py write build/rtl/sar_ctrl.spice |
+| model/banos.sv, model/convert.sv | the real-number model and its driver (DC inputs, a ramp or a coherent sine) |
+| flow/ | the stock OpenROAD flow on sar_ctrl (config.mk, sar_ctrl.sdc) and flow/flow.py, which runs it and times the routed design |
 | layout/comparator.py, layout/latch.py | the drawn core on the kit's PCells; `make layout` writes build/layout/comparator.gds and latch.gds |
 | layout/merge_fingers.py | writes the comparator's extraction with parallel fingers merged, which the converter's benches simulate |
 | layout/rules.py | the project's own measurement of LU.b and the wide-metal spacing rules on a GDS |
+
+## Model
+
+model/banos.sv is a real-number SystemVerilog model of the converter around the product's own
+rtl/sar_ctrl.sv, which sequences it exactly as it sequences the transistors. Its figures come as plusargs
+from block simulations at the corner, and a missing one stops the run.
+
+| Step | Equation | Figures and their block simulation |
+|---|---|---|
+| sampling, az0 falling | the top plates float with the bottom plates at vinp and vinn, each with a kT/C sample of sigma sqrt(kT / Ctotal) | temperature of the corner |
+| DAC | Vtop,p = sum over j of Cp,j (Vb,j - vinp) / Ctotal,p + kT/C, with Vb,j = vrefp, vrefn or vcm from hi and lo (swapped on the n side) and Ctotal = sum of the bits + dummy + top-plate parasitic | each bit's capacitance, the dummy and the top-plate wiring of both arrays by .ac (benches/cdac_caps.sp) |
+| comparator | u = (Vtop,n - Vtop,p) Ctotal,p / Csampling,p, the top difference referred back to the bottom plates, where offset and noise are measured | |
+| latch, strobe rising | Vlatch = G (u - Vos + nstored + nchain) + nlatch, dec = Vlatch > 0 | Vos: residual offset (offset bench); G, nchain and nlatch: the chain's gain, its input noise and the latch's own input noise (noise bench); nstored is drawn once a frame when az2 opens |
+
+Noise samples are seeded normal draws. The comparator's own input capacitance is left out of Ctotal, because
+its offset and noise are referred to the bottom plates through the same division as the signal.
 
 ## Benches
 
@@ -124,6 +151,12 @@ After reset is released the logic starts at edge 18, so the first edge 6 comes 4
 | benches/cmfb.sp | each stage's common-mode loop gain by Tian's injection between the cm and cmt pins, in tracking and in decisions (az1 on a 30 nA replica, top plates held at k (vcm - 0.6) off preamp1's cm); ngspice's transient fallback is off, so an operating point that does not converge voids the run |
 | benches/startup.sp | every node at 0 V, reset held, supply ramps of 100 ns and 1 ms; each cm against the conducting operating point and the reference current against 5 to 10 uA |
 | benches/adc_step.sp | two whole-ADC frames back to back with a full-scale input step between them |
+| benches/cdac_caps.sp | both cdac arrays by .ac at 1 MHz, one plate driven at a time: each bit's capacitance to its top plate, the dummy's, and the top-plate wiring |
+| model (command, model/agreement.py) | at each corner: cdac_caps, the offset bench at vcm 0.6 V and the noise bench on the corner's netlist, then the five locked DC inputs converted by the model and by five whole-ADC frames of benches/adc.sp; prints agreement_lsb, the largest code difference |
+| linearity (command, model/linearity.py) | at each mismatch sample: cdac_caps with the sample's cap_cmim draw and the noise bench on nominal devices, then the model converts a ramp of 64 conversions a code and a 4096-point coherent sine at -0.5 dBFS (1021 cycles); measure/linearity.py gives histogram DNL, end-point INL, SNDR, SFDR and ENOB, and the worst code of DNL and INL |
+| sar (command, tb/sar_tb.sv) | Icarus: sar_ctrl with the model on ideal figures, 75 frames with two resets in mid-frame; every phase edge against the frame table at 1 ns after each clock edge, one eoc a frame with repeated codes, code[0] against the last decision, every code against the ideal formula; prints failures and checks |
+| reset (command, tb/reset_tb.sv) | Icarus: sar_ctrl with the kit's cell models from the unknown state, reset from x and from 0, three frames and a second reset; counts every output bit at x or z after the first clock edge |
+| flow (command, flow/flow.py) | the stock OpenROAD flow (ORFS, platform ihp-sg13g2, CORNERS slow fast), then one OpenROAD timing session per corner with only that corner's Liberty, parasitics scaled to max RC at slow and min RC at fast, and a 5 % derate; prints the worst setup and hold slack and the routing DRC and antenna violations |
 
 Each bench that starts from an operating point checks that no watched node moves from it while every source
 is held, and fails its figure otherwise, so an operating point left unsettled by ngspice's transient
@@ -139,13 +172,17 @@ then fail the check named.
 | latch_tail_phase.patch | both latch tail devices on the inverted strobe, a latch that never decides | offset_decided and decision_time; aimed at offset_residual it is a listed miss, because equal residuals have no sigma |
 | latch_sr_hold.patch | the SR latch without the device that holds dec low | decision_time, through the latch bench's 20 fC pulse on dec |
 | layout_cos1_side.patch | one Cos1 unit of the drawn core wired to the other side | LVS of signoff/comparator.toml |
+| cdac_msb_unit.patch | the 256-unit array rebuilt with one unit left out | dnl, through the linearity bench |
+| sar_code_early.patch | the code register loaded at edge 17, one edge early | sar_bench |
 
 ## Use
 
 The project needs `signoff`, the sign-off command on this machine, which judges every row of the
 specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is
 on the pending list. It also needs ngspice 45 with the kit's OSDI models, Yosys with read_slang, KLayout,
-Magic and Netgen, and Python 3 with numpy, scipy, pytest and klayout. The kit is found through $PDK_ROOT.
+Magic and Netgen, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (found through $FLOW_HOME), and
+Python 3 with numpy, scipy, pytest and klayout (matplotlib too for `make plots`). The kit is found through
+$PDK_ROOT.
 
 One conversion of a DC input on transistors at the typical corner, printing the code:
 
@@ -156,6 +193,10 @@ The tests, the layout, the project's own rule checks and the whole sign-off of b
 
     make check
 
+The model and logic benches one at a time: `make model CORNER=ss_1p08V_m20C`, `make linearity`, `make sar`,
+`make reset`, `make flow`. After a sign-off run, `make plots` and `make datasheet` write the datasheet's
+plots and doc/datasheet.rst from build/signoff/banos/spec.
+
 Longer runs outside CI, whose results are recorded in doc/corners.rst: `make crossings` (each block's
 shortest bench at the crossings of the ranges), `make adc-vcm` (the adc bench at vcm 0.55 and 0.65 V at tt
 and ss), `make fullscale-step` (two frames with a full-scale step at ss), `make midscale` (eight inputs
@@ -163,12 +204,14 @@ within 2 LSB of mid-scale at tt) and `make offset-seed` (the offset rows with 60
 
 ## Run times
 
-One whole-ADC frame on the extracted core (1.16 us of transient with a 2 ns largest step, one thread) takes
-about 6.2 CPU minutes. One offset sample (two gain frames, eight search frames and the recovery frame) takes
-25 s on the merged-finger extraction of the comparator, against 69 s on Magic's per-finger netlist and 20 s on
-the schematic. The clean-clone run of `.ci/run` on commit 2adadbe took 2684 s (45 minutes) of wall time on
-8 cores, 1983 s of it in the converter's rows (270 offset samples and 21 whole-ADC frames) and 669 s in its
-four planted faults. The aim of 30 minutes is missed by 15 minutes, because an extracted offset sample costs
-25 s where a schematic one cost 20 s, a frame costs 6.2 CPU minutes and the whole-ADC bench holds 21 runs,
-and because each of the two faults aimed at the offset rows rebuilds the extraction and runs the offset
-bench again.
+One whole-ADC frame on the extracted core (1.16 us of transient with a 2 ns largest step, stopped 35 ns
+after eoc, one thread) takes 6.9 to 8.0 CPU minutes when the machine is loaded (417 and 411 s at ss and ff
+with few runs beside it). The model bench runs five such frames at each corner, five at a time, with the
+cdac, offset and noise block simulations beside them, and so takes about as long as one frame. One linearity
+sample takes about 70 s, most of it the ramp's 65,664 conversions in Icarus. One offset sample (two gain
+frames, eight search frames and the recovery frame) takes 25 s on the merged-finger extraction. The
+clean-clone run of `.ci/run` on commit f152d33 took 4626 s (77 minutes) of wall time on 8 cores, 3265 s of it in the
+converter's rows and 1326 s in its six planted faults. The longest bench is the whole-ADC bench (21 frames,
+about 165 CPU minutes), followed by the model bench (15 frames). The aim of 30 minutes is missed, because a
+frame costs 7 to 8 CPU minutes and the two benches hold 36 of them, and because each of the two faults aimed
+at the offset rows rebuilds the extraction and runs the offset bench again.
