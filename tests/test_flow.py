@@ -55,24 +55,24 @@ def corner(name):
 
 
 def test_corner_log_gives_its_figures():
-    figures = corner("corner_slow.log")
+    figures = corner("corner_slow.txt")
     assert figures["setup"] == pytest.approx(1.6875, abs=1e-4)
     assert figures["hold"] == pytest.approx(0.3741, abs=1e-4)
     assert figures["antennas"] == 0
 
 
 def test_corner_with_violations():
-    figures = corner("corner_antennas.log")
+    figures = corner("corner_antennas.txt")
     assert figures["setup"] == pytest.approx(-0.25)
     assert figures["antennas"] == 2
 
 
 @pytest.mark.parametrize("name, message", [
-    ("corner_unconstrained.log", "nothing was timed"),
-    ("corner_no_hold.log", "0 lines of hold_slack_ns"),
-    ("corner_garbled.log", "hold_slack_ns is nan"),
-    ("corner_loose_driver.log", "no parasitics on output26/X"),
-    ("corner_antenna_differs.log", "antenna checker"),
+    ("corner_unconstrained.txt", "nothing was timed"),
+    ("corner_no_hold.txt", "0 lines of hold_slack_ns"),
+    ("corner_garbled.txt", "hold_slack_ns is nan"),
+    ("corner_loose_driver.txt", "no parasitics on output26/X"),
+    ("corner_antenna_differs.txt", "antenna checker"),
     ("drc_three.rpt", "no parasitic annotation report"),
 ])
 def test_bad_corner_log_fails(name, message):
