@@ -274,5 +274,6 @@ Frame cost counted across threads
 ---------------------------------
 The first model bench printed 1701 CPU seconds for one whole-ADC frame at tt_1p20V_27C. It read the CPU time
 of its child processes before and after each run, and the five frames run at once, so each frame counted the
-others' time too. Each ngspice run's own resource usage is now read when it is waited for, which gives 417 s
-at ss_1p08V_m20C and 411 s at ff_1p32V_85C.
+others' time too. Each ngspice run's own resource usage is now read when it is waited for, which gave 417 s
+at ss_1p08V_m20C and 411 s at ff_1p32V_85C in `signoff sim` runs of the model bench alone, and 465 to 479 s in
+the CI run of f152d33.

@@ -152,7 +152,7 @@ its offset and noise are referred to the bottom plates through the same division
 | benches/cmfb.sp | each stage's common-mode loop gain by Tian's injection between the cm and cmt pins, in tracking and in decisions (az1 on a 30 nA replica, top plates held at k (vcm - 0.6) off preamp1's cm); ngspice's transient fallback is off, so an operating point that does not converge voids the run |
 | benches/startup.sp | every node at 0 V, reset held, supply ramps of 100 ns and 1 ms; each cm against the conducting operating point and the reference current against 5 to 10 uA |
 | benches/adc_step.sp | two whole-ADC frames back to back with a full-scale input step between them |
-| benches/cdac_caps.sp | both cdac arrays by .ac at 1 MHz, one plate driven at a time: each bit's capacitance to its top plate, the dummy's, and the top-plate wiring |
+| benches/cdac_caps.sp | both cdac arrays by .ac at 1 MHz, one plate driven at a time: each bit's capacitance to its top plate, the dummy's, and the top-plate wiring. The plates are driven straight from their sources, with no source impedance, because the bench reads a capacitance and not a signal path; 50 ohm in series would change the MSB's reading by about (omega R C)^2 = 3e-7 (worked by hand, not simulated) |
 | model (command, model/agreement.py) | at each corner: cdac_caps, the offset bench at vcm 0.6 V and the noise bench on the corner's netlist, then the five locked DC inputs converted by the model and by five whole-ADC frames of benches/adc.sp; prints agreement_lsb, the largest code difference |
 | linearity (command, model/linearity.py) | at each mismatch sample: cdac_caps with the sample's cap_cmim draw and the noise bench on nominal devices, then the model converts a ramp of 64 conversions a code and a 4096-point coherent sine at -0.5 dBFS (1021 cycles); measure/linearity.py gives histogram DNL, end-point INL, SNDR, SFDR and ENOB, and the worst code of DNL and INL |
 | sar (command, tb/sar_tb.sv) | Icarus: sar_ctrl with the model on ideal figures, 75 frames with two resets in mid-frame; every phase edge against the frame table at 1 ns after each clock edge, one eoc a frame with repeated codes, code[0] against the last decision, every code against the ideal formula; prints failures and checks |
@@ -206,10 +206,11 @@ within 2 LSB of mid-scale at tt) and `make offset-seed` (the offset rows with 60
 ## Run times
 
 One whole-ADC frame on the extracted core (1.16 us of transient with a 2 ns largest step, stopped 35 ns
-after eoc, one thread) takes 6.9 to 8.0 CPU minutes when the machine is loaded (417 and 411 s at ss and ff
-with few runs beside it). The model bench runs five such frames at each corner, five at a time, with the
-cdac, offset and noise block simulations beside them, and so takes about as long as one frame. One linearity
-sample takes about 70 s, most of it the ramp's 65,664 conversions in Icarus. One offset sample (two gain
+after eoc, one thread) takes 7.8 to 8.0 CPU minutes in the CI run of f152d33 (frame_cpu_s of the model
+bench), and 417 and 411 s at ss and ff when the model bench ran alone (`signoff sim` of that bench, one
+corner at a time, before the commit). The model bench runs its five frames five at a time, with the cdac,
+offset and noise block simulations beside them, and so takes about as long as one frame. One linearity
+sample took about 70 s in a `signoff sim` of two samples, most of it the ramp's 65,664 conversions in Icarus. One offset sample (two gain
 frames, eight search frames and the recovery frame) takes 25 s on the merged-finger extraction. The
 clean-clone run of `.ci/run` on commit f152d33 took 4626 s (77 minutes) of wall time on 8 cores, 3265 s of it in the
 converter's rows and 1326 s in its six planted faults. The longest bench is the whole-ADC bench (21 frames,
