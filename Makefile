@@ -7,7 +7,10 @@ CONFIGS = signoff/banos.toml signoff/comparator.toml
 .PHONY: all rtl layout extracted rules convert pytest signoff check clean crossings offset-seed \
 	model linearity sar reset flow plots datasheet
 
-KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+# the kit's pcell library writes its preprocessed modules under fixed names in the temporary folder and
+# deletes them after use, so each copy of the project keeps its own to let parallel builds run
+KLAYOUT_TMP = $(CURDIR)/build/tmp
+KLAYOUT = TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 all: rtl layout
 
@@ -20,7 +23,7 @@ build/rtl/sar_ctrl.spice: rtl/sar_ctrl.sv rtl/synth.tcl rtl/spice_netlist.py
 layout: build/layout/comparator.gds
 
 build/layout/comparator.gds build/layout/latch.gds: layout/comparator.py layout/latch.py
-	mkdir -p build/layout
+	mkdir -p build/layout $(KLAYOUT_TMP)
 	$(KLAYOUT) -zz -r layout/comparator.py
 
 # the comparator's extraction with its parallel fingers merged, which the converter's benches simulate

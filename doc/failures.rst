@@ -277,3 +277,13 @@ of its child processes before and after each run, and the five frames run at onc
 others' time too. Each ngspice run's own resource usage is now read when it is waited for, which gave 417 s
 at ss_1p08V_m20C and 411 s at ff_1p32V_85C in `signoff sim` runs of the model bench alone, and 465 to 479 s in
 the CI run of f152d33.
+
+Parallel layout builds deleting each other's files
+--------------------------------------------------
+A clean clone's sign-off ended with a failed build of two latch faults: `make layout` stopped with
+FileNotFoundError on via_stack_code_pre.py and bondpad_code_pre.py. The kit's PCell library writes each
+preprocessed PCell module under a fixed name in Python's temporary folder and deletes it after loading, and
+the sign-off builds its fault copies at the same time, so one copy removed the file that another was about to
+load. Every KLayout run of the Makefile now has TMPDIR set to build/tmp inside its own copy. The test
+tests/test_layout_builds.py builds four copies at once, three times, with one TMPDIR given to all four from
+outside; it failed on the old Makefile in its first round (ptap1_code_pre.py missing) and passes now.
