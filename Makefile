@@ -101,8 +101,10 @@ clean:
 JOBS ?= 3
 MIDSCALE_VIN = -0.0022,-0.0015,-0.0009,-0.00058,-0.0002,0.0003,0.0011,0.0021
 LOCKED_VIN = -0.5213,-0.2602,0.0011,0.2587,0.5228
+# 0.25 and 0.5 lsb either side of the code edges at +-256, +-128 and +-384 lsb, the first three overloads
+RESIDUE_VIN = -0.450586,-0.450293,-0.449707,-0.449414,-0.300586,-0.300293,-0.299707,-0.299414,-0.150586,-0.150293,-0.149707,-0.149414,0.149414,0.149707,0.150293,0.150586,0.299414,0.299707,0.300293,0.300586,0.449414,0.449707,0.450293,0.450586
 
-.PHONY: midscale adc-vcm fullscale-step
+.PHONY: midscale adc-vcm fullscale-step residues
 
 midscale: rtl layout extracted
 	mkdir -p build/midscale
@@ -118,3 +120,9 @@ fullscale-step: rtl layout extracted
 	mkdir -p build/fullscale-step
 	signoff sim $(CONFIG) adc_step --corner ss_1p08V_m20C --at vin_first=-0.59 --at vin_second=0.59 -j $(JOBS) --out build/fullscale-step/runs > build/fullscale-step/sim.txt 2>&1; \
 	status=$$?; $(PYTHON) -m measure.frame --collect build/fullscale-step/runs > build/fullscale-step.txt; cat build/fullscale-step.txt; exit $$status
+
+# 24 frames of 7 to 8 cpu minutes each, about 190 cpu minutes
+residues: rtl layout extracted
+	mkdir -p build/residues
+	signoff sim $(CONFIG) adc --corner ss_1p08V_m20C --at vin=$(RESIDUE_VIN) -j $(JOBS) --out build/residues/runs > build/residues/sim.txt 2>&1; \
+	status=$$?; $(PYTHON) -m measure.frame --collect build/residues/runs > build/residues.txt; cat build/residues.txt; exit $$status

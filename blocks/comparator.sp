@@ -8,7 +8,9 @@ xs0p inp az0 cm1 vss sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.38p pd=4.68u ps
 xs0n inn az0 cm1 vss sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.38p pd=4.68u ps=2.38u
 
 * preamp1, 90 uA at tt from 38 mirror units (the bias diode is 3 units), 44 pmos fingers for a mirrored row
-xpre1 inp inn o1p o1n cm1 cm1t pbias vdd vss preamp ngn=30 ngp=44 ngt=38 ngc=12 rl=13u cw=14u
+* lead capacitors of both stages kept small (7 um and 5 um): each also loads its output, and larger ones let the
+* chain carry the MSB step past the next strobe at ss 1.08 V -20 C, while these keep the cm loops above 60 degrees
+xpre1 inp inn o1p o1n cm1 cm1t pbias vdd vss preamp ngn=30 ngp=44 ngt=38 ngc=12 rl=13u cw=7u
 
 * cos1, 1.63 pF a side in 8 units of a 4 x 4 common-centroid array: at least 4 times preamp2's miller input
 * top plates on the preamp1 side: the kit's series resistor node on a floating input defeats the operating point
@@ -35,7 +37,7 @@ xs1n i2n az1 cm2 vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.19p pd=2.68u ps
 
 * preamp2, 30 uA at tt from 13 mirror units: a third of preamp1's width keeps its miller input small against cos1,
 * 28 um loads, with 13 um in preamp1, keep the extracted gate-to-gate gain above 30 at ff
-xpre2 i2p i2n o2p o2n cm2 cm2t pbias vdd vss preamp ngn=10 ngp=14 ngt=13 ngc=4 rl=28u cw=10u
+xpre2 i2p i2n o2p o2n cm2 cm2t pbias vdd vss preamp ngn=10 ngp=14 ngt=13 ngc=4 rl=28u cw=5u
 
 * cos2, 303 fF a side in 2 units, cross-quad, top plates on the preamp2 side: 9 times the latch input with its wiring
 xc2p1 o2p lp cap_cmim w=10u l=10u

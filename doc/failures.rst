@@ -277,3 +277,45 @@ of its child processes before and after each run, and the five frames run at onc
 others' time too. Each ngspice run's own resource usage is now read when it is waited for, which gave 417 s
 at ss_1p08V_m20C and 411 s at ff_1p32V_85C in `signoff sim` runs of the model bench alone, and 465 to 479 s in
 the CI run of f152d33.
+
+Residue of the overload's own sign after the MSB step
+-----------------------------------------------------
+At ss_1p08V_m20C a residue of 0.25 LSB of the MSB overload's own sign was decided wrong (+0.300293 V gave
+767, -0.300293 V gave 256). A short deck with the real blocks wired as in the top level, the extracted
+comparator and the bit controls from sources, run through the first three decisions (about 40 CPU-s a
+run), showed the cause at +0.300293 V. When bit 8 steps, the other bottom plates follow the top plate
+until their vcm switches pull them back (bit 7's plate rose by 112 mV, while the vcm pin moved by 4 mV),
+so the top-plate difference overshot its final value by 56 mV and decayed with about 3.5 ns. Both devices
+of the vcm switch sit near threshold at that corner. The preamplifiers, whose CMFB lead capacitors load
+each output, recovered slowly from that history, and the latch input was -59.0 mV at the strobe against
++18.6 mV once settled (the same frame with the strobe 200 ns later). The reference path was not the cause:
+vrefp dipped by 12 mV and was back within 1 mV 5 ns after the step.
+
+First mend, wider vcm switches alone
+------------------------------------
+Four times the vcm switch width removed the overshoot (2.8 mV), but the latch input was then +66.3 mV at
+the strobe against +18.6 mV settled, so a residue of the opposite sign would have been lost. That is the
+chain's own recovery from the 256 mV top-plate step, which the overshoot had partly hidden. Twenty times
+the width loaded the fixed switch drivers so much that the MSB step itself came about 3 ns late (+105.6 mV). The
+switch width alone cannot mend it.
+
+Second mend, no CMFB lead capacitors
+------------------------------------
+Without the lead capacitors and with twice the vcm switch width, the latch input at the strobe was within
+0.3 mV of its settled value. The common-mode loops lost their margin, as the earlier note on the decision
+state found: Tian's injection at ss_1p08V_m20C and vcm 0.65 V gave 42.9 and 46.6 degrees in the decisions,
+against 67.4 and 69.5 with the capacitors. Not kept.
+
+Lead capacitors of a quarter area and three times the vcm switch width
+-----------------------------------------------------------------------
+The lead capacitors are now 7 um and 5 um squares in place of 14 um and 10 um, in the schematic and the
+drawing alike, and the vcm switches are three times as wide. On the short deck at ss_1p08V_m20C the latch
+input at the strobe after the MSB step is +21.7 mV against about +18.6 mV settled at +0.300293 V, and
+every 0.25 LSB residue of either sign after the overloads at +-0.15, +-0.3 and +-0.45 V is decided right,
+the closest with 3.1 mV at the latch input. Half-area capacitors with four times the width left +12 mV
+(about 0.28 mV at the input), and quarter-area ones with four or six times the width +4.4 and +5.5 mV, as
+the wider switches slowed the MSB step through the same drivers. The common-mode margin in the decisions
+falls to 61.5 degrees at ss_1p08V_m20C and 61.9 at tt_1p20V_27C, both at vcm 0.65 V. At ff_1p32V_85C
+the chain settles in time. There -0.300293 V leaves -1.6 mV at the latch input, its settled value, since
+the converter's static offset at that corner is about 0.2 mV at the top plates: the old circuit had the
+same top-plate value (+0.036 against +0.038 mV) and -4.1 mV at the latch input only through its overshoot.
