@@ -8,8 +8,8 @@ xmti bot tg vin vss sg13_lv_nmos w={max(0.3u, wt*16n)} l=0.13u ng={max(1, floor(
 xmtp bot tgb vin vdd sg13_lv_pmos w={max(0.3u, wt*32n)} l=0.13u ng={max(1, floor(wt*32n/2u))} ad={max(0.3u, wt*32n)*0.34u} as={max(0.3u, wt*32n)*0.34u} pd={2*max(0.3u, wt*32n)+0.68u} ps={2*max(0.3u, wt*32n)+0.68u}
 
 * vcm tg, long channel for a lower threshold at 0.6 V. when a bit steps, the other bottom plates follow the top plate
-* until these switches pull them back, so the top plate overshoots: three times the first width settles it in
-* about 5 ns at ss 1.08 V -20 C, where both devices sit near threshold
+* until these switches pull them back, so the top plate overshoots: three times the first width cuts that overshoot
+* after the msb step from 56 to 7 mV at ss 1.08 V -20 C, where both devices sit near threshold
 xmci bot vcms vcm vss sg13_lv_nmos w={max(0.3u, wt*72n)} l=0.3u ng={max(1, floor(wt*72n/2u))} ad={max(0.3u, wt*72n)*0.34u} as={max(0.3u, wt*72n)*0.34u} pd={2*max(0.3u, wt*72n)+0.68u} ps={2*max(0.3u, wt*72n)+0.68u}
 xmcp bot vcmsb vcm vdd sg13_lv_pmos w={max(0.3u, wt*144n)} l=0.13u ng={max(1, floor(wt*144n/2u))} ad={max(0.3u, wt*144n)*0.34u} as={max(0.3u, wt*144n)*0.34u} pd={2*max(0.3u, wt*144n)+0.68u} ps={2*max(0.3u, wt*144n)+0.68u}
 

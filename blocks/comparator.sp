@@ -8,9 +8,9 @@ xs0p inp az0 cm1 vss sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.38p pd=4.68u ps
 xs0n inn az0 cm1 vss sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.38p pd=4.68u ps=2.38u
 
 * preamp1, 90 uA at tt from 38 mirror units (the bias diode is 3 units), 44 pmos fingers for a mirrored row
-* lead capacitors of both stages kept small (7 um and 5 um): each also loads its output, and larger ones let the
+* lead capacitors of both stages kept small (8 um and 5 um): each also loads its output, and larger ones let the
 * chain carry the MSB step past the next strobe at ss 1.08 V -20 C, while these keep the cm loops above 60 degrees
-xpre1 inp inn o1p o1n cm1 cm1t pbias vdd vss preamp ngn=30 ngp=44 ngt=38 ngc=12 rl=13u cw=7u
+xpre1 inp inn o1p o1n cm1 cm1t pbias vdd vss preamp ngn=30 ngp=44 ngt=38 ngc=12 rl=13u cw=8u
 
 * cos1, 1.63 pF a side in 8 units of a 4 x 4 common-centroid array: at least 4 times preamp2's miller input
 * top plates on the preamp1 side: the kit's series resistor node on a floating input defeats the operating point

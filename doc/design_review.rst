@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
 specification followed. Each finding below gives the failing case, its severity, the fix, and the
 bench or run that covers it. Findings R1 to R5 are serious. C1 to C5 come from the second reading.
 V1 to V10 and H1 come from the review of the first cut on the schematic, and D1 to D4 from the review
-of the plan for the drawn comparator core.
+of the plan for the drawn comparator core. W2 comes from the review of the drawn core, the model and the
+logic.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +224,14 @@ of the plan for the drawn comparator core.
      - moderate
      - In evaluation each set line is driven to a rail by a pull-down on its own latch node.
      - latch bench at 0.2 mV at ss_1p08V_m20C.
+   * - W2
+     - At ss_1p08V_m20C a residue of 0.25 LSB of the MSB overload's own sign was decided wrong: +0.300293 V
+       gave 767 and -0.300293 V gave 256. The top plates overshot the MSB step by 56 mV while the other
+       bottom plates followed them, and the preamplifiers recovered too slowly, so the latch input was
+       -59 mV at the strobe against +18.6 mV settled.
+     - serious
+     - The vcm switches are three times as wide, which cuts the overshoot to 7 mV, and the CMFB lead
+       capacitors are 8 um (preamp1) and 5 um (preamp2) squares in place of 14 and 10 um, which keeps
+       every common-mode loop at 60.8 degrees or more (the failure notes on the residue).
+     - codes_recovery at -0.300293, -0.299707, +0.299707 and +0.300293 V; make residues (0.25 and 0.5 LSB
+       either side of the code edges at +-0.15, +-0.3 and +-0.45 V at ss_1p08V_m20C).

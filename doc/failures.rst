@@ -306,16 +306,26 @@ Without the lead capacitors and with twice the vcm switch width, the latch input
 state found: Tian's injection at ss_1p08V_m20C and vcm 0.65 V gave 42.9 and 46.6 degrees in the decisions,
 against 67.4 and 69.5 with the capacitors. Not kept.
 
-Lead capacitors of a quarter area and three times the vcm switch width
------------------------------------------------------------------------
-The lead capacitors are now 7 um and 5 um squares in place of 14 um and 10 um, in the schematic and the
-drawing alike, and the vcm switches are three times as wide. On the short deck at ss_1p08V_m20C the latch
-input at the strobe after the MSB step is +21.7 mV against about +18.6 mV settled at +0.300293 V, and
-every 0.25 LSB residue of either sign after the overloads at +-0.15, +-0.3 and +-0.45 V is decided right,
-the closest with 3.1 mV at the latch input. Half-area capacitors with four times the width left +12 mV
-(about 0.28 mV at the input), and quarter-area ones with four or six times the width +4.4 and +5.5 mV, as
-the wider switches slowed the MSB step through the same drivers. The common-mode margin in the decisions
-falls to 61.5 degrees at ss_1p08V_m20C and 61.9 at tt_1p20V_27C, both at vcm 0.65 V. At ff_1p32V_85C
-the chain settles in time. There -0.300293 V leaves -1.6 mV at the latch input, its settled value, since
-the converter's static offset at that corner is about 0.2 mV at the top plates: the old circuit had the
-same top-plate value (+0.036 against +0.038 mV) and -4.1 mV at the latch input only through its overshoot.
+Smaller lead capacitors and wider vcm switches
+----------------------------------------------
+The third try made the lead capacitors 7 um and 5 um squares in place of 14 um and 10 um, in the schematic
+and the drawing alike, and the vcm switches three times as wide. On the short deck at ss_1p08V_m20C the
+latch input at the strobe after the MSB step was +21.7 mV against about +18.6 mV settled at +0.300293 V,
+and every 0.25 LSB residue of either sign after the overloads at +-0.15, +-0.3 and +-0.45 V was decided
+right, the closest with 3.1 mV at the latch input. Half-area capacitors with four times the width left
++12 mV (about 0.28 mV at the input), and quarter-area ones with four or six times the width +4.4 and
++5.5 mV, as the wider switches slowed the MSB step through the same drivers. Whole-ADC frames at
+ss_1p08V_m20C gave every codes_recovery code ideal (255, 256, 767 and 768 for -0.300293, -0.299707,
++0.299707 and +0.300293 V). The common-mode margin in the decisions fell to 61.4 to 61.9 degrees at the
+three corners of the specification, and to 58.6 degrees at ss_1p08V_m20C with the passives at their best
+case (make crossings), below the 60 degrees of the specification.
+
+Preamp1's lead capacitors are now 8 um squares and preamp2's stay at 5 um. The decision margin is then
+63.5, 64.0 and 63.7 degrees at ss_1p08V_m20C, tt_1p20V_27C and ff_1p32V_85C and 60.8 degrees at the
+slow cold corner with best-case passives (vcm 0.65 V each), and the noise estimate is 87.9 uV at
+ss_1p08V_m20C. The price is recovery margin: the closest residue, +0.299707 V at ss_1p08V_m20C, keeps
+-2.9 mV at the latch input where the 7 um capacitors kept -3.8 mV, about 0.07 mV at the converter input.
+Preamp2's at 4 um would have bought 0.5 mV of it and left its loop 59.7 degrees. At ff_1p32V_85C the chain
+settles in time. There -0.300293 V leaves -1.6 mV at the latch input, its settled value, since the
+converter's static offset at that corner is about 0.2 mV at the top plates: the old circuit had the same
+top-plate value (+0.036 against +0.038 mV) and -4.1 mV at the latch input only through its overshoot.

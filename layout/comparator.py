@@ -394,7 +394,7 @@ def front_end():
              "pbias": "pbias", "vdd": "vdd", "vss": "vss", "cm": "cm1"}
     rows = ([13, 13, 12], ["ABABABABABA", "BABABABABAB", "BABABABABAB", "ABABABABABA"], ["BABABABABABABAB", "ABABABABABABABA"], 12)
     cos1 = (11.6, 14.6, ["ABBA", "BAAB", "BAAB", "ABBA"], 3.0, ("i2p", "i2n"))
-    one = stage(0.0, 0.0, rows, 13.0, 7.0, cos1, first, rails)
+    one = stage(0.0, 0.0, rows, 13.0, 8.0, cos1, first, rails)
 
     # az0: drains on the ports, source on cm1
     row("nmos", 0.3, 2.0, ["az0", "az0"], ["inp", "cm1", "inn"], -7.0, 14.0, {"inp": 0.35, "cm1": 1.0, "inn": 1.65},
