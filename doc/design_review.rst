@@ -150,11 +150,11 @@ of the plan for the drawn comparator core.
      - serious
      - A search that never flips, ends on a bound or meets a latch with no valid at a 1 mV input prints
        a residual of 1000 mV and decided = 0. The own row offset_decided holds the yield of decided
-       searches to 1. The planted latch fault (tail on the inverted strobe) is caught by offset_decided
-       and decision_time. Aimed at offset_residual it is a listed miss, because the equal residuals of a
-       dead latch have no spread and sign-off reads them as an error, not a failure.
-     - offset bench; the [[fault]] entries latch_tail_phase, latch_tail_phase_decided and
-       latch_tail_phase_decision.
+       searches to 1. The planted latch fault (tail on the inverted strobe) is caught by decision_time on
+       the latch bench, so it is not aimed at offset_decided as well, which would rerun the offset bench.
+       Aimed at offset_residual it is a listed miss, because the equal residuals of a dead latch have no
+       spread and sign-off reads them as an error, not a failure.
+     - offset bench; the [[fault]] entries latch_tail_phase and latch_tail_phase_decision.
    * - V6
      - The cmfb bench's decision state left the top plates and preamp2's inputs floating in .op.
      - serious

@@ -170,7 +170,7 @@ then fail the check named.
 
 | Patch | Fault | Caught by |
 |---|---|---|
-| latch_tail_phase.patch | both latch tail devices on the inverted strobe, a latch that never decides | offset_decided and decision_time; aimed at offset_residual it is a listed miss, because equal residuals have no sigma |
+| latch_tail_phase.patch | both latch tail devices on the inverted strobe, a latch that never decides | decision_time; aimed at offset_residual it is a listed miss, because equal residuals have no sigma |
 | latch_sr_hold.patch | the SR latch without the device that holds dec low | decision_time, through the latch bench's 20 fC pulse on dec |
 | layout_cos1_side.patch | one Cos1 unit of the drawn core wired to the other side | LVS of signoff/comparator.toml |
 | cdac_msb_unit.patch | the 256-unit array rebuilt with one unit left out | dnl, through the linearity bench |
