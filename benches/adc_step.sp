@@ -6,6 +6,7 @@
 .include ../blocks/latch.sp
 .include ../blocks/bias.sp
 .include ../blocks/comparator.sp
+.include ../blocks/adc_analog.sp
 .include ../blocks/adc.sp
 
 .param vin_first=-0.59 vin_second=0.59
@@ -57,8 +58,9 @@ xleoc eoc 0 cparasitic c=10f
 
 * gmin stepping from nothing stalls where the bias cell's reference turns on, and at the slow cold corner it
 * failed at some inputs. a nodeset near the cell's running point carries it across
-.nodeset v(xadc.pbias)=0.63 v(xadc.vlcm)=0.44 v(xadc.xbias.ngate)=0.21 v(xadc.xbias.ndrain)=0.26
-+ v(xadc.xbias.nres)=0.064 v(xadc.xbias.ncasc)=0.57 v(xadc.xbias.nstack)=0.25 v(xadc.xbias.kick)=0.007
+.nodeset v(xadc.xanalog.pbias)=0.63 v(xadc.xanalog.vlcm)=0.44 v(xadc.xanalog.xbias.ngate)=0.21
++ v(xadc.xanalog.xbias.ndrain)=0.26 v(xadc.xanalog.xbias.nres)=0.064 v(xadc.xanalog.xbias.ncasc)=0.57
++ v(xadc.xanalog.xbias.nstack)=0.25 v(xadc.xanalog.xbias.kick)=0.007
 
 .control
 set num_threads=1
