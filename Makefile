@@ -11,11 +11,19 @@ KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 all: rtl layout
 
-rtl: build/rtl/sar_ctrl.spice
+rtl: build/rtl/sar_ctrl.spice build/rtl/sar_cosim.vvp
 
 build/rtl/sar_ctrl.spice: rtl/sar_ctrl.sv rtl/synth.tcl rtl/spice_netlist.py
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
+
+# sar_ctrl for d_cosim in the adc_cosim bench; iverilog's notes on the cell models' ifnone paths go to the log
+CELL_MODELS = $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
+
+build/rtl/sar_cosim.vvp: tb/sar_cosim.sv rtl/sar_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s sar_cosim -o $@ tb/sar_cosim.sv rtl/sar_ctrl.sv $(CELL_MODELS) > build/rtl/sar_cosim.log 2>&1 \
+	  || { cat build/rtl/sar_cosim.log; rm -f $@; exit 1; }
 
 layout: build/layout/comparator.gds
 
