@@ -38,6 +38,8 @@ xcmp topp topn az az az strobe dec valid cm1 cm1 cm2 cm2 pbias vlcm vdd 0 compar
 xprobe probe pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vprobe probe 0 0.3
 
+.options klu
+
 .control
 set num_threads=1
 set mirror_units = 3

@@ -277,3 +277,40 @@ of its child processes before and after each run, and the five frames run at onc
 others' time too. Each ngspice run's own resource usage is now read when it is waited for, which gave 417 s
 at ss_1p08V_m20C and 411 s at ff_1p32V_85C in `signoff sim` runs of the model bench alone, and 465 to 479 s in
 the CI run of f152d33.
+
+KLU on the whole-ADC frames
+---------------------------
+With ``.options klu`` the adc bench found no operating point at tt_1p20V_27C, vin = 0.2587 V. Dynamic and
+true gmin stepping and source stepping all failed, with singular matrices at inner nodes of the synthesised
+flops (clkpos, clkneg, db), and the transient fallback then stopped on 'timestep too small'. It failed the
+same way with rshunt = 1e12 and without noopiter. Sparse 1.3 finds the same point by dynamic gmin stepping
+in 25 CPU-s, so the whole-ADC decks keep it. A 5 ns largest step in place of 2 ns gave the same code and a
+power within 0.003 uW, with 4 % fewer time points but no shorter run (405 against 392 CPU-s), so the step
+was left at 2 ns.
+
+On the smaller transient decks at ss_1p08V_m20C, KLU left every figure of the startup bench unchanged
+(595.189 ns, 5.40445 uA) in 36 against 38 CPU-s, and that deck now sets it. The latch bench kept its
+decision times to the last digit (4.70016 ns) but took 141 against 127 CPU-s and moved its input checks in
+the fourth digit (0.207714 to 0.207636 mV), and the cmfb bench took 39 against 40 CPU-s with its phase
+margin moved in the sixth digit (69.5375 to 69.5376 deg). Neither gains anything, so both keep Sparse 1.3.
+
+Logic held at zero through the operating point
+----------------------------------------------
+The first frame with sar_ctrl in d_cosim found its operating point only through the transient fallback.
+d_cosim holds every output at zero until the transient starts, so az0, az1, az2 and tg were open and the
+top plates and preamplifier inputs floated, where the transistor logic sits in reset with all four closed.
+The four phases now leave the logic as complements and are inverted back in the deck, so the operating
+point sees the reset state. Even so, dynamic gmin stepping failed at every input, and source stepping at
+some, so that -0.3018 V again reached its point only through the transient fallback. With itl1 and itl6 at
+1000, true gmin stepping finds the point at all eight inputs of the own rows in about 12 CPU-s. That point
+left the SR latch holding dec at mid-rail (0.55 V, both set lines low), so the deck starts dec low by .ic,
+as the latch bench does and as the transistor logic's own operating point has it.
+
+Cell delays inside the co-simulated logic
+-----------------------------------------
+With each output's cell delay written as a Verilog delay in tb/sar_cosim.sv, every adc_cosim frame at
+ss_1p08V_m20C printed 'time reversal in Icarus Shim VPI' nine times, once at each clock edge from edge 13
+on, and sign-off voided all eight runs. Icarus had run on to a delayed output ahead of a time step that
+ngspice then rejected, by up to 26 ps, and Icarus cannot step back. The codes were still those of the
+transistor logic. The delays now sit in XSPICE buffers and inverters after d_cosim, which the analog
+solver can roll back, and the Verilog wrapper has none.
