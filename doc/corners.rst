@@ -145,3 +145,86 @@ it ran on. Codes are given with the ideal code in parentheses.
    * - ``codes_recovery`` points, -0.299707 and +0.299707 V at ss_1p08V_m20C
      - extracted comparator (per finger) and latch
      - 256 (256) and 767 (767), 0.25 LSB each
+   * - adc bench after the top level was split into adc_analog and adc, tt_1p20V_27C at 0.2587 V and
+       ss_1p08V_m20C at 0.3018 V, against the same decks before the split
+     - extracted comparator (merged fingers) and latch
+     - 732 (732) and 769 (769) before and after, with every printed power equal to its last digit (199.774
+       and 133.528 uW)
+   * - adc_cosim against adc at ss_1p08V_m20C: the inputs of codes_overload and codes_recovery and the
+       residues of the overload's own sign
+     - extracted comparator (merged fingers) and latch, logic in Icarus against the synthesised netlist
+     - The same code from both at every input: 254 (254), 257 (257), 766 (766) and 769 (769) at -0.3018,
+       -0.2982, +0.2982 and +0.3018 V; 256 (256) and 767 (767) at -0.299707 and +0.299707 V; 256 (255) and
+       767 (768) at -0.300293 and +0.300293 V, the miss of the overload's own sign that the design review
+       lists as W2. No operating point came from the transient fallback in either bench. adc_cosim took 58
+       CPU-s a frame, adc 407 CPU-s
+
+Logic in co-simulation
+----------------------
+
+The own rows codes_overload and codes_recovery run on the adc_cosim bench, in which rtl/sar_ctrl.sv runs in
+Icarus through ngspice's d_cosim beside the same adc_analog subcircuit that blocks/adc.sp instantiates. A
+frame there takes about 1 CPU minute, against 6.5 to 7.3 with the synthesised logic on transistors. The
+locked rows and the model bench keep the logic on transistors, so that a slip of the synthesised netlist at
+a corner still shows.
+
+The bridges stand in for the cells at the logic's edge. Each input carries the pin capacitance of the cells
+that it reaches in the synthesised netlist, from the kit's slow 1.08 V Liberty, and is read at vdd/2. Each
+output is a ramp from rail to rail whose length is the output's 10 to 90 % time over 0.8, and an XSPICE
+buffer or inverter after d_cosim starts it at the output's clock-to-50 % delay less half the ramp. Both
+were measured on the transistor logic in the adc bench at ss_1p08V_m20C and 0.3018 V. The code outputs
+do not fall within that frame, so their fall copies their rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Driven or loaded by
+     - Load, or ramp rise / fall
+     - Clock to 50 %, rise / fall
+   * - clk
+     - 40 sg13g2_dfrbp_1 CLK (2.614 fF each) and one sg13g2_inv_1 A (2.703 fF)
+     - 107.3 fF
+     -
+   * - rst_n
+     - 2 sg13g2_dfrbp_1 RESET_B (4.779 fF each)
+     - 9.56 fF
+     -
+   * - dec
+     - sg13g2_inv_1 A, nand4_1 A, a21oi_1 B1, mux2_1 A0, four nor4_1 inputs
+     - 21.86 fF, beside the 20 fF of wiring in adc_analog
+     -
+   * - tg
+     - sg13g2_dfrbp_1 Q_N, set through restart_n on its rise
+     - 1.195 / 0.901 ns
+     - 1.097 / 0.745 ns
+   * - az0, az1
+     - sg13g2_dfrbp_1 Q_N
+     - 0.349 / 0.301 ns
+     - 0.395 / 0.439 and 0.382 / 0.423 ns
+   * - az2
+     - sg13g2_dfrbp_1 Q_N, set through restart_n on its rise
+     - 0.349 / 0.301 ns
+     - 0.836 / 0.537 ns
+   * - vcmen
+     - sg13g2_dfrbp_1 Q
+     - 0.675 / 0.501 ns
+     - 0.546 / 0.471 ns
+   * - strobe
+     - sg13g2_lgcp_1 GCLK
+     - 0.588 / 0.438 ns
+     - 0.485 / 0.414 ns
+   * - hi_k, lo_k
+     - sg13g2_dfrbp_1 Q (hi_8 and lo_0 measured)
+     - 0.280 / 0.208 ns
+     - 0.437 / 0.382 ns
+   * - code_k, eoc
+     - sg13g2_dfrbp_1 Q (code_9 and eoc measured)
+     - 0.156 ns
+     - 0.400 ns
+
+d_cosim holds every output at zero through the operating point, so the four phases that reset high leave
+the logic as complements and the deck inverts them back. The operating point then sees the reset state, as
+with the transistor logic. It is found by true gmin stepping with up to 1000 iterations a step, and the SR
+latch that holds dec starts low by .ic, where the transistor logic's operating point also puts it. XSPICE devices cut trtol to 1 unless told otherwise, and the deck sets it back to
+7 with xtrtol, as the transistor frames run. The power that adc_cosim prints leaves out the logic's own.

@@ -223,3 +223,24 @@ of the plan for the drawn comparator core.
      - moderate
      - In evaluation each set line is driven to a rail by a pull-down on its own latch node.
      - latch bench at 0.2 mV at ss_1p08V_m20C.
+   * - W3
+     - The sign-off's runs added up to about 470 CPU minutes, past 120 minutes of wall time on a 4-core
+       machine.
+     - serious
+     - Held to 360 CPU minutes by the plan's cost table, about 351 by the README's measured items. The
+       own rows' frames run the logic in Icarus (adc_cosim, about 1 CPU minute a frame against 6.5 to
+       7.3), and the latch fault is no longer aimed at the offset rows twice. KLU could not find the whole-ADC operating point, so those decks keep
+       Sparse 1.3 (failure note on KLU).
+     - .ci/run prints the CPU time of its child processes beside its wall time; the README's run times.
+   * - P2
+     - With the plan's speed-ups the sign-off still came to about 290 CPU minutes before drawing.
+     - serious
+     - Each item of the cost table measured on the current decks and listed in the README.
+     - .ci/run's CPU time; the README's run times.
+   * - P6
+     - Model frames with the logic as RTL would compare the RTL with itself.
+     - moderate
+     - Only the own rows codes_overload and codes_recovery use d_cosim. The locked rows and the model bench
+       keep the synthesised logic on transistors.
+     - model_agreement at every corner; adc_cosim against adc at the own rows' eight inputs (Long runs in
+       doc/corners.rst).

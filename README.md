@@ -58,6 +58,10 @@ and vcm, and the model's linearity rows take ten seeded cap_cmim draws at tt_1p2
 | Flow routing DRC and antenna violations | 0 | 0 | | routed sar_ctrl, flow |
 | Comparator input noise on the drawn core (signoff/comparator.toml, with DRC, LVS and extraction) | 250 uV | 87.5 uV (61.2 to 87.5) | ss_1p08V_m20C | extracted per finger, noise |
 
+Since that run the own rows codes_overload and codes_recovery run on the adc_cosim bench, with the logic
+in Icarus, which gave the transistor logic's codes at the six inputs of both rows and at the two residues of W2
+(doc/corners.rst, Long runs).
+
 The codes at every corner are 67, 290, 513, 732 and 958 for the five inputs, against the ideal 67, 289, 512,
 732 and 958: the drawn core's systematic offset (-0.19, -0.15 and -0.23 mV at tt, ss and ff at vcm 0.6 V)
 moves the two inputs that lie closest to a code edge by one code, and the model, which takes that offset from
@@ -117,7 +121,8 @@ After reset is released the logic starts at edge 18, so the first edge 6 comes 4
 | blocks/latch.sp | strong-arm latch with a four-finger input pair a side, dynamic output inverters reset on the strobe, NOR SR latch and valid |
 | blocks/comparator.sp | az0, preamp1, Cos1 (8 units a side, 1.63 pF), az1, preamp2, Cos2 (2 units a side, 303 fF), az2, latch; cm1/cm1t and cm2/cm2t are pins joined by the level above |
 | blocks/bias.sp | beta multiplier with a start-up device, 3-unit pbias diode and the vlcm diode of the latch pair's length |
-| blocks/adc.sp | top level: sar_ctrl netlist, bias, comparator, two cdac, 20 bpswitch |
+| blocks/adc_analog.sp | the converter without its logic: bias, comparator, two cdac, 20 bpswitch and the control wiring loads |
+| blocks/adc.sp | top level: the sar_ctrl netlist beside adc_analog |
 | rtl/sar_ctrl.sv | SAR control; rtl/synth.tcl and rtl/spice_netlist.py write build/rtl/sar_ctrl.spice |
 | model/banos.sv, model/convert.sv | the real-number model and its driver (DC inputs, a ramp or a coherent sine) |
 | flow/ | the stock OpenROAD flow on sar_ctrl (config.mk, sar_ctrl.sdc) and flow/flow.py, which runs it and times the routed design |
@@ -146,6 +151,7 @@ its offset and noise are referred to the bottom plates through the same division
 | Bench | What it does |
 |---|---|
 | benches/adc.sp | whole ADC on transistors with the synthesised logic, one frame after reset at {vin} through 1 kohm a side; measure/frame.py gives code, code error and the power of each source |
+| benches/adc_cosim.sp | the same frame with adc_analog on transistors and rtl/sar_ctrl.sv in Icarus through XSPICE d_cosim (tb/sar_cosim.sv adds each output's cell delay); the bridges load clk, rst_n and dec with the input pins of the synthesised netlist and drive every control net with the ramp of the cell that drives it at ss_1p08V_m20C. It holds the own rows codes_overload and codes_recovery. Its power figure leaves out the logic |
 | benches/offset.sp | comparator cell behind the real switches and one 512-unit cap_cmim a side: tracks at 0.6 V, releases in the frame's order, moves the bottom plates to {vcm}, then an 8-strobe search around a two-frame estimate finds the trip point; prints the residual, decided (1 when the search flipped inside its window from a settled operating point), the raw offset of each stage, G and the recovery from a 300 mV residue |
 | benches/noise.sp | .noise on the comparator cell in the decision state, az0 and az1 gated by 30 nA replicas from cm1 and cm2, integrated from 500 kHz to 10 times the -3 dB band, times sqrt 2 for the stored sample, plus a latch cell's own input noise in evaluation over G |
 | benches/latch.sp | latch cell reset to the bias block's vlcm through a TG of az2's size and driven through Cos2, 1 mV and 0.2 mV of both signs, reset, and a tracking gap with dec high and one with dec low, each with a 20 fC pulse on dec that a held latch must restore, loaded by a sg13g2_dfrbp_1 |
@@ -206,14 +212,29 @@ within 2 LSB of mid-scale at tt) and `make offset-seed` (the offset rows with 60
 ## Run times
 
 One whole-ADC frame on the extracted core (1.16 us of transient with a 2 ns largest step, stopped 35 ns
-after eoc, one thread) takes 7.8 to 8.0 CPU minutes in the CI run of f152d33 (frame_cpu_s of the model
-bench), and 417 and 411 s at ss and ff when the model bench ran alone (`signoff sim` of that bench, one
-corner at a time, before the commit). The model bench runs its five frames five at a time, with the cdac,
-offset and noise block simulations beside them, and so takes about as long as one frame. One linearity
-sample took about 70 s in a `signoff sim` of two samples, most of it the ramp's 65,664 conversions in Icarus. One offset sample (two gain
-frames, eight search frames and the recovery frame) takes 25 s on the merged-finger extraction. The
-clean-clone run of `.ci/run` on commit f152d33 took 4626 s (77 minutes) of wall time on 8 cores, 3265 s of it in the
-converter's rows and 1326 s in its six planted faults. The longest bench is the whole-ADC bench (21 frames,
-about 165 CPU minutes), followed by the model bench (15 frames). The aim of 30 minutes is missed, because a
-frame costs 7 to 8 CPU minutes and the two benches hold 36 of them, and because each of the two faults aimed
-at the offset rows rebuilds the extraction and runs the offset bench again.
+after eoc, one thread) takes 392 to 439 CPU-s at tt_1p20V_27C, 400 to 407 at ss_1p08V_m20C and 398 at
+ff_1p32V_85C (`signoff sim` of the adc bench, one run a core, with the machine's other cores busy). With
+the logic in Icarus (adc_cosim) a frame at ss_1p08V_m20C takes 58 CPU-s. KLU finds no operating point in
+the whole-ADC decks (doc/failures.rst), so they keep Sparse 1.3. The table gives each item of the sign-off
+of both configurations from runs of the current decks, with its number of runs in CI.
+
+| Item | Runs | CPU minutes | Measured by |
+|---|---|---|---|
+| frames of the locked rows codes_typical, codes_corners, power | 15 | 101 | one frame at each corner as above, mean 405 s |
+| frames of the model bench, and its block simulations | 15, 3 x 3 | 103 | frames as above; at each corner the noise bench (7 s), an offset sample (taken at 18 s) and cdac_caps (not timed, under 10 s) |
+| frames of the own rows codes_overload and codes_recovery | 6 (8 with two more recovery inputs) | 6 (8) | 463 CPU-s for eight adc_cosim frames at ss_1p08V_m20C |
+| offset bench, 30 samples at three corners and three vcm | 270 | 82 | taken from the 8-frame offset bench at 18 CPU-s a sample, not measured here |
+| linearity and the fault cdac_msb_unit | 20 samples | 21 | 126 CPU-s for two samples at tt_1p20V_27C |
+| fault latch_tail_phase on the offset rows, with its rebuild | 270 | 24 | 10.4 CPU-s for two samples of the dead latch at ss_1p08V_m20C, 4 CPU-s for `make layout extracted` |
+| latch bench, its row and the faults latch_tail_phase_decision and latch_sr_hold | 3 | 6.4 | 127 CPU-s at ss_1p08V_m20C |
+| startup, cmfb (three vcm) and noise (both configurations) at three corners | 3, 9, 6 | 4.5 | 36, 40 and 7 CPU-s at ss_1p08V_m20C |
+| sar and reset benches and the fault sar_code_early | 3 | 0.1 | 1.5 and 1.1 CPU-s |
+| flow | 1 | 1.5 | 88 CPU-s for `signoff sim` of the flow bench, which runs on two cores |
+| builds, DRC, LVS and extraction of comparator.toml, its layout fault | | 1 | 5 CPU-s for `make rtl layout extracted`, 16 CPU-s for drc, lvs and pex |
+| sum | | about 351 (353) | |
+
+The sum stays under the 360 CPU minutes that a 4-core machine gives in 90 minutes, with little margin.
+The frames of the locked rows and of the model bench hold 204 of it, and stay on transistor logic so that
+a slip of the synthesised netlist at a corner still shows. pytest and the project's own rule checks were
+not timed. Before these changes the clean-clone run of `.ci/run` on commit f152d33 took 4626 s of wall time
+on 8 cores.
