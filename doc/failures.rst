@@ -292,7 +292,10 @@ On the smaller transient decks at ss_1p08V_m20C, KLU left every figure of the st
 (595.189 ns, 5.40445 uA) in 36 against 38 CPU-s, and that deck now sets it. The latch bench kept its
 decision times to the last digit (4.70016 ns) but took 141 against 127 CPU-s and moved its input checks in
 the fourth digit (0.207714 to 0.207636 mV), and the cmfb bench took 39 against 40 CPU-s with its phase
-margin moved in the sixth digit (69.5375 to 69.5376 deg). Neither gains anything, so both keep Sparse 1.3.
+margin moved in the sixth digit (69.5375 to 69.5376 deg). Neither gains anything, so both keep Sparse 1.3. A
+largest step of 50 or 100 ps in the latch bench, in place of the 10 ps that its 10 ps tstep sets, cut the
+run to 33 and 21 CPU-s but moved decision_time from 4.70016 to 4.68695 and 4.68298 ns, more than the 10 ps
+to which it is read, so the bench keeps its step.
 
 Logic held at zero through the operating point
 ----------------------------------------------
