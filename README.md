@@ -151,7 +151,7 @@ its offset and noise are referred to the bottom plates through the same division
 | Bench | What it does |
 |---|---|
 | benches/adc.sp | whole ADC on transistors with the synthesised logic, one frame after reset at {vin} through 1 kohm a side; measure/frame.py gives code, code error and the power of each source |
-| benches/adc_cosim.sp | the same frame with adc_analog on transistors and rtl/sar_ctrl.sv in Icarus through XSPICE d_cosim (tb/sar_cosim.sv adds each output's cell delay); the bridges load clk, rst_n and dec with the input pins of the synthesised netlist and drive every control net with the ramp of the cell that drives it at ss_1p08V_m20C. It holds the own rows codes_overload and codes_recovery. Its power figure leaves out the logic |
+| benches/adc_cosim.sp | the same frame with adc_analog on transistors and rtl/sar_ctrl.sv in Icarus through XSPICE d_cosim (wrapped by tb/sar_cosim.sv); the bridges load clk, rst_n and dec with the input pins of the synthesised netlist and drive every control net after its cell's delay with the ramp of that cell at ss_1p08V_m20C (doc/corners.rst, Logic in co-simulation). It holds the own rows codes_overload and codes_recovery. Its power figure leaves out the logic |
 | benches/offset.sp | comparator cell behind the real switches and one 512-unit cap_cmim a side: tracks at 0.6 V, releases in the frame's order, moves the bottom plates to {vcm}, then an 8-strobe search around a two-frame estimate finds the trip point; prints the residual, decided (1 when the search flipped inside its window from a settled operating point), the raw offset of each stage, G and the recovery from a 300 mV residue |
 | benches/noise.sp | .noise on the comparator cell in the decision state, az0 and az1 gated by 30 nA replicas from cm1 and cm2, integrated from 500 kHz to 10 times the -3 dB band, times sqrt 2 for the stored sample, plus a latch cell's own input noise in evaluation over G |
 | benches/latch.sp | latch cell reset to the bias block's vlcm through a TG of az2's size and driven through Cos2, 1 mV and 0.2 mV of both signs, reset, and a tracking gap with dec high and one with dec low, each with a 20 fC pulse on dec that a held latch must restore, loaded by a sg13g2_dfrbp_1 |
