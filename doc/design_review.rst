@@ -151,11 +151,11 @@ logic.
      - serious
      - A search that never flips, ends on a bound or meets a latch with no valid at a 1 mV input prints
        a residual of 1000 mV and decided = 0. The own row offset_decided holds the yield of decided
-       searches to 1. The planted latch fault (tail on the inverted strobe) is caught by offset_decided
-       and decision_time. Aimed at offset_residual it is a listed miss, because the equal residuals of a
-       dead latch have no spread and sign-off reads them as an error, not a failure.
-     - offset bench; the [[fault]] entries latch_tail_phase, latch_tail_phase_decided and
-       latch_tail_phase_decision.
+       searches to 1. The planted latch fault (tail on the inverted strobe) is caught by decision_time on
+       the latch bench, so it is not aimed at offset_decided as well, which would rerun the offset bench.
+       Aimed at offset_residual it is a listed miss, because the equal residuals of a dead latch have no
+       spread and sign-off reads them as an error, not a failure.
+     - offset bench; the [[fault]] entries latch_tail_phase and latch_tail_phase_decision.
    * - V6
      - The cmfb bench's decision state left the top plates and preamp2's inputs floating in .op.
      - serious
@@ -235,3 +235,24 @@ logic.
        every common-mode loop at 60.8 degrees or more (the failure notes on the residue).
      - codes_recovery at -0.300293, -0.299707, +0.299707 and +0.300293 V; make residues (0.25 and 0.5 LSB
        either side of the code edges at +-0.15, +-0.3 and +-0.45 V at ss_1p08V_m20C).
+   * - W3
+     - The sign-off's runs added up to about 470 CPU minutes, past 120 minutes of wall time on a 4-core
+       machine.
+     - serious
+     - Held to 360 CPU minutes by the plan's cost table, about 351 by the README's measured items. The
+       own rows' frames run the logic in Icarus (adc_cosim, about 1 CPU minute a frame against 6.5 to
+       7.3), and the latch fault is no longer aimed at the offset rows twice. KLU could not find the whole-ADC operating point, so those decks keep
+       Sparse 1.3 (failure note on KLU).
+     - .ci/run prints the CPU time of its child processes beside its wall time; the README's run times.
+   * - P2
+     - With the plan's speed-ups the sign-off still came to about 290 CPU minutes before drawing.
+     - serious
+     - Each item of the cost table measured on the current decks and listed in the README.
+     - .ci/run's CPU time; the README's run times.
+   * - P6
+     - Model frames with the logic as RTL would compare the RTL with itself.
+     - moderate
+     - Only the own rows codes_overload and codes_recovery use d_cosim. The locked rows and the model bench
+       keep the synthesised logic on transistors.
+     - model_agreement at every corner; adc_cosim against adc at the own rows' eight inputs (Long runs in
+       doc/corners.rst).
