@@ -51,11 +51,13 @@ build/crossings/%.txt: rtl layout extracted
 	mv $@.part $@
 
 # the offset rows again with 60 samples of another draw, once outside ci
+SEED ?= 7
+
 offset-seed: rtl layout extracted
-	mkdir -p build/offset-seed
-	signoff sim $(CONFIG) offset --samples 60 --seed 7 --out build/offset-seed/signoff > build/offset-seed/run.txt 2>&1 \
-	  || echo "offset-seed: the run failed" >> build/offset-seed/run.txt
-	grep '^row ' build/offset-seed/run.txt
+	mkdir -p build/offset-seed/$(SEED)
+	signoff sim $(CONFIG) offset --samples 60 --seed $(SEED) -j $(JOBS) --out build/offset-seed/$(SEED)/signoff \
+	  > build/offset-seed/$(SEED)/run.txt 2>&1 || echo "offset-seed: the run failed" >> build/offset-seed/$(SEED)/run.txt
+	grep '^row ' build/offset-seed/$(SEED)/run.txt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -5,7 +5,8 @@
 .include ../blocks/bias.sp
 .include ../blocks/comparator.sp
 
-.param vx=0 dv=0 tstrobe=175n
+.param vx=0 vover=0 vtarget=0 tover=1u tight=0
+.csparam tight={tight}
 
 * supplies and references through their bench impedances
 vdd vdd 0 {vdd}
@@ -25,12 +26,13 @@ rip vinp_s vinp 1k
 vin vinn_s 0 0.6
 rin vinn_s vinn 1k
 
-* vcm of each side carries half the test difference vx, and a step dv at 175 ns for the recovery frame; the
-* step takes 1 ns, about the rate at which the bottom plates follow a bit's switches, since a 0.2 ns step
-* sent ngspice's newton iteration to nan in 2 of 90 samples at ss
-vcp vcmp_s 0 pwl(0 {vcm+vx/2} 175n {vcm+vx/2} 176n {vcm+vx/2+dv/2})
+* vcm of each side carries half the test difference vx. Only the last strobe's frame moves it on, after its
+* decision, to the overload vover at tover and 25 ns later to vtarget in 1 ns, about the rate at which the
+* bottom plates follow a bit's switches. Every other frame leaves tover at 1 us, past its end, so that its
+* source is flat and sets no breakpoint, because a breakpoint near the strobe moved the search by up to 0.2 mV
+vcp vcmp_s 0 pwl(0 {vcm+vx/2} {tover} {vcm+vx/2} {tover+1n} {vcm+vover/2} {tover+25n} {vcm+vover/2} {tover+26n} {vcm+vtarget/2})
 rcp vcmp_s vcmp 50
-vcn vcmn_s 0 pwl(0 {vcm-vx/2} 175n {vcm-vx/2} 176n {vcm-vx/2-dv/2})
+vcn vcmn_s 0 pwl(0 {vcm-vx/2} {tover} {vcm-vx/2} {tover+1n} {vcm-vover/2} {tover+25n} {vcm-vover/2} {tover+26n} {vcm-vtarget/2})
 rcn vcmn_s vcmn 50
 
 * frame phases, 20 mhz, edge 6 at 50 ns: az1, az2, az0, tg, vcm, then one strobe
@@ -39,7 +41,7 @@ vaz2 az2_s 0 pwl(0 {vdd} 75n {vdd} 75.2n 0)
 vaz0 az0_s 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 vtg tg_s 0 pwl(0 {vdd} 125n {vdd} 125.2n 0)
 vvcm vcmen_s 0 pwl(0 0 150n 0 150.2n {vdd})
-vstr strobe_s 0 pwl(0 0 {tstrobe} 0 {tstrobe+0.2n} {vdd} {tstrobe+25n} {vdd} {tstrobe+25.2n} 0)
+vstr strobe_s 0 pwl(0 0 175n 0 175.2n {vdd} 200n {vdd} 200.2n 0)
 ra1 az1_s az1 50
 ra2 az2_s az2 50
 ra0 az0_s az0 50
@@ -64,15 +66,29 @@ xff q qn strobe dec vdd vdd 0 sg13g2_dfrbp_1
 * settle near its metastable point, and dec then moved before the first phase
 .ic v(dec)=0
 
+* klu, since the default solver lost a search frame at ss to a timestep too small
+.options klu
+
 .control
 set num_threads=1
 set lsb = 1.171875e-3
 save v(dec) v(valid) v(topp) v(topn) v(cm1) v(cm2) v(xcmp.o1p) v(xcmp.o1n) v(xcmp.o2p) v(xcmp.o2n) v(xcmp.lp) v(xcmp.ln)
 
+* tight = 1 bounds the numerical error with reltol and the largest step ten times below the sign-off's in
+* every frame. ngspice drops an option at each reset, so reltol is set again after each one
+set tight = $&tight
+set step = 0.5n
+if $tight > 0
+  set step = 0.05n
+end
+
 * two frames 1 mV apart give the gains, the stored offsets and a first estimate of the trip point
 alterparam vx = 0
 reset
-tran 0.5n 202n
+if $tight > 0
+  option reltol = 1e-5
+end
+tran $step 175n
 let top = v(topp) - v(topn)
 let out1 = v(xcmp.o1p) - v(xcmp.o1n)
 let out2 = v(xcmp.o2p) - v(xcmp.o2n)
@@ -106,7 +122,10 @@ set latch_below = $&latch_below
 
 alterparam vx = 1m
 reset
-tran 0.5n 202n
+if $tight > 0
+  option reltol = 1e-5
+end
+tran $step 202n
 let top = v(topp) - v(topn)
 let out1 = v(xcmp.o1p) - v(xcmp.o1n)
 let out2 = v(xcmp.o2p) - v(xcmp.o2n)
@@ -153,22 +172,45 @@ if $valid_second lt 0.5
   let stage2_mv = $stage2_mv
   print residual_mv raw_mv decided stage1_mv stage2_mv
 else
+  * the estimate misses the trip point by the latch's own offset over G, about 0.1 mV sigma, so the window
+  * is 0.5 mV either side and six strobes reach a step of 15.6 uV
   let estimate = -$latch_below / $g
-  let low = estimate - 2m
-  let high = estimate + 2m
+  let low = estimate - 0.5m
+  let high = estimate + 0.5m
+  let overload = estimate + 0.3 / $gain_top
   set estimate = $&estimate
   set low = $&low
   set high = $&high
   set low_bound = $&low
   set high_bound = $&high
+  set overload = $&overload
 
   * successive approximation on vx around the estimate, a fresh frame for each strobe
-  repeat 8
+  set strobe = 0
+  repeat 6
+    let strobe = $strobe + 1
+    set strobe = $&strobe
     let mid = ( $low + $high ) / 2
     set mid = $&mid
     alterparam vx = $mid
+    set stop = 202n
+
+    * the last strobe's frame also measures the recovery after its decision, once the latch is reset: a
+    * 300 mV top-plate residue from 205 ns, then at 230 ns a step to 0.25 lsb below that strobe's input,
+    * which lies within half a search step of the trip point
+    if $strobe eq 6
+      let target = $mid - 0.25 * $lsb
+      set target = $&target
+      alterparam vover = $overload
+      alterparam vtarget = $target
+      alterparam tover = 205n
+      set stop = 271n
+    end
     reset
-    tran 0.5n 202n
+    if $tight > 0
+      option reltol = 1e-5
+    end
+    tran $step $stop
     meas tran dec_end find v(dec) at=199n
     let latch_in = v(xcmp.lp) - v(xcmp.ln)
     meas tran latch_at_trip find latch_in at=174n
@@ -180,24 +222,13 @@ else
     end
   end
 
-  * recovery: a 300 mV top-plate residue, then a step to 0.25 lsb on the other side of the trip point
-  let overload = $estimate + 0.3 / $gain_top
-  let target = ( $low + $high ) / 2 - 0.25 * $lsb
-  let step = target - overload
-  set overload = $&overload
-  set step = $&step
-  alterparam vx = $overload
-  alterparam dv = $step
-  alterparam tstrobe = 1u
-  reset
-  tran 0.2n 216n
+  * recovery: the time from the step until the latch input, referred to the bottom plates, stays within
+  * 0.25 lsb of its value 40 ns after the step
   let referred = (v(xcmp.lp) - v(xcmp.ln)) / $g
-  meas tran referred_end find referred at=215n
+  meas tran referred_end find referred at=270n
   let error_lsb = abs(referred - referred_end) / $lsb
-  meas tran recovered when error_lsb=0.25 cross=last
-  let recovery_ns = 1e9 * (recovered - 175e-9)
-  alterparam dv = 0
-  alterparam tstrobe = 175n
+  meas tran recovered when error_lsb=0.25 cross=last from=230n
+  let recovery_ns = 1e9 * (recovered - 230e-9)
 
   * a search that never flipped ends on a bound: that is a dead or stuck comparator, not an offset
   let flipped = ($low gt $low_bound) * ($high lt $high_bound)
@@ -213,7 +244,7 @@ else
   let decided = flipped * settled
 
   if flipped lt 0.5
-    echo "search never flipped: the decision stayed the same across the whole 4 mV window"
+    echo "search never flipped: the decision stayed the same across the whole 1 mV window"
     let residual_mv = 1000
   end
   if settled lt 0.5

@@ -145,3 +145,81 @@ it ran on. Codes are given with the ideal code in parentheses.
    * - ``codes_recovery`` points, -0.299707 and +0.299707 V at ss_1p08V_m20C
      - extracted comparator (per finger) and latch
      - 256 (256) and 767 (767), 0.25 LSB each
+
+Numerical error of the offset bench
+-----------------------------------
+
+The residual offset is the difference of two stored charges and only tens of microvolts, so the offset
+bench's numerical error was bounded on its final form (two gain frames, six strobes over 1 mV, the recovery
+in the last strobe's frame, KLU). Ten samples of the sign-off draw at ss_1p08V_m20C and ff_1p32V_85C, vcm
+0.6 V, ran with the bench's own settings (``signoff sim signoff/banos.toml offset --corner
+ss_1p08V_m20C,ff_1p32V_85C --at vcm=0.6 --samples 10 -j 3``) and again with ``--at tight=1``, which sets
+reltol to 1e-5 in place of the sign-off's 1e-4 and the largest step to 0.05 ns in place of 0.5 ns, over
+every frame and so around every switch edge. The search ends on a 15.6 uV grid, so a sample may move by one
+search step plus 10 uV, the two-frame estimate and the latch input at the trip over G by 10 uV, and the
+sigma by 5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tight run against the bench's own
+     - ss_1p08V_m20C
+     - ff_1p32V_85C
+     - Bound
+   * - search result (residual_mv), largest move
+     - 15.61 uV in sample 4, one step; the other nine within 0.17 uV
+     - 15.68 uV in sample 9, one step; the other nine within 0.22 uV
+     - 25.6 uV
+   * - two-frame estimate (residual_mv - search_mv), largest move
+     - 0.17 uV
+     - 0.22 uV
+     - 10 uV
+   * - latch input at the trip over G (latch_mv) at the same strobe input, largest move
+     - 0.05 uV
+     - 0.00 uV
+     - 10 uV
+   * - residual sigma of the ten samples
+     - 70.70 to 71.63 uV, +1.3 %
+     - 108.00 to 105.81 uV, -2.0 %
+     - 5 %
+   * - recovery_ns
+     - 32.4 to 32.6 ns, 0.10 ns longer
+     - 20.7 to 21.0 ns, 0.18 ns longer
+     - printed
+   * - CPU time of the twenty runs, signoff included
+     - 361 s with the bench's settings, 1541 s tight (both corners)
+     -
+     -
+
+Every figure stays inside its bound, so the bench's own settings were kept. In ss sample 4 the tight
+search also took its last strobe two steps higher, which moved latch_mv by 31.30 uV, since that figure is read
+at the last strobe's input; at the same input it moved by 0.05 uV.
+
+The bench before this change carried the recovery step's breakpoint at 176 ns, 1 ns into the strobe, in
+every search frame. Three samples of seed 7 at ss_1p08V_m20C and vcm 0.6 V were run tight as well, and the
+old bench's result of sample 18 lies two steps from it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed 7, ss_1p08V_m20C, vcm 0.6 V
+     - old bench (eight strobes over 4 mV, breakpoint at 176 ns)
+     - final bench
+     - final bench, tight
+   * - sample 1
+     - -0.1339 mV
+     - -0.1339 mV
+     - -0.1339 mV
+   * - sample 8
+     - -0.2239 mV
+     - -0.2395 mV
+     - -0.2238 mV
+   * - sample 18
+     - +0.0274 mV (the recovery frame then aborted)
+     - -0.0039 mV
+     - -0.0038 mV
+
+Of the first 20 samples of seed 7 at that point, the final bench and the old one gave the same search
+result in 18 and the two-frame estimate to the printed digits in all 20. The last strobe's frame also
+holds the recovery. Run with that part taken out (the same decks, ten samples of the study above), it gave
+residual_mv, latch_mv and raw_mv to every printed digit, so the recovery leaves the search untouched.

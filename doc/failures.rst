@@ -277,3 +277,24 @@ of its child processes before and after each run, and the five frames run at onc
 others' time too. Each ngspice run's own resource usage is now read when it is waited for, which gave 417 s
 at ss_1p08V_m20C and 411 s at ff_1p32V_85C in `signoff sim` runs of the model bench alone, and 465 to 479 s in
 the CI run of f152d33.
+
+Search moved by a breakpoint in the strobe
+------------------------------------------
+The recovery frame's vcm step was a source of every frame, so each search frame carried its breakpoint at
+176 ns, 1 ns into the strobe, where ngspice restarts its integration at first order during the latch's
+regeneration. With the step's source flat in the search frames, 2 of 20 samples of seed 7 at ss_1p08V_m20C
+and vcm 0.6 V ended one and two search steps away (sample 8, -0.224 to -0.240 mV; sample 18, 0.027 to
+-0.004 mV). A run with reltol 1e-5 and a 0.05 ns largest step gave -0.224 and -0.004 mV, so the breakpoint had
+moved sample 18 by two steps, past the bound of one step plus 10 uV. The recovery step's source now holds
+its time as a parameter that every frame but the recovery one leaves past its end, and the numerical-error
+runs in doc/corners.rst bound the final bench.
+
+Search frame lost to a timestep too small
+-----------------------------------------
+Once the breakpoint was gone, sample 1 of seed 7 at ss_1p08V_m20C and vcm 0.6 V aborted with 'Timestep too
+small' at vcmp 2.5 ns after the strobe of its fifth search frame, a frame with no step at all. The aborts of
+the recovery frames, 1.4 to 2.6 ns after a step at 175 ns, came at the same point of the frame, with the
+latch's decision. The frame alone ran through with KLU, with reltol 1e-5, with a 0.1 ns or 0.05 ns largest
+step and with the trapezoidal method, so the abort is a Newton failure that any small change of the time
+steps moves. The bench now uses KLU, which gave every printed figure of 20 samples to the printed digits
+and ran sample 1 through.

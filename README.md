@@ -146,7 +146,7 @@ its offset and noise are referred to the bottom plates through the same division
 | Bench | What it does |
 |---|---|
 | benches/adc.sp | whole ADC on transistors with the synthesised logic, one frame after reset at {vin} through 1 kohm a side; measure/frame.py gives code, code error and the power of each source |
-| benches/offset.sp | comparator cell behind the real switches and one 512-unit cap_cmim a side: tracks at 0.6 V, releases in the frame's order, moves the bottom plates to {vcm}, then an 8-strobe search around a two-frame estimate finds the trip point; prints the residual, decided (1 when the search flipped inside its window from a settled operating point), the raw offset of each stage, G and the recovery from a 300 mV residue |
+| benches/offset.sp | comparator cell behind the real switches and one 512-unit cap_cmim a side: tracks at 0.6 V, releases in the frame's order, moves the bottom plates to {vcm}, then six strobes over 1 mV around a two-frame estimate find the trip point on a 15.6 uV grid, and the last strobe's frame goes on to a 300 mV residue and a step to 0.25 LSB past the trip point; prints the residual, decided (1 when the search flipped inside its window from a settled operating point), the raw offset of each stage, G and the recovery time. `--at tight=1` reruns it with reltol and the largest step ten times smaller |
 | benches/noise.sp | .noise on the comparator cell in the decision state, az0 and az1 gated by 30 nA replicas from cm1 and cm2, integrated from 500 kHz to 10 times the -3 dB band, times sqrt 2 for the stored sample, plus a latch cell's own input noise in evaluation over G |
 | benches/latch.sp | latch cell reset to the bias block's vlcm through a TG of az2's size and driven through Cos2, 1 mV and 0.2 mV of both signs, reset, and a tracking gap with dec high and one with dec low, each with a 20 fC pulse on dec that a held latch must restore, loaded by a sg13g2_dfrbp_1 |
 | benches/cmfb.sp | each stage's common-mode loop gain by Tian's injection between the cm and cmt pins, in tracking and in decisions (az1 on a 30 nA replica, top plates held at k (vcm - 0.6) off preamp1's cm); ngspice's transient fallback is off, so an operating point that does not converge voids the run |
