@@ -5,7 +5,7 @@
 .include ../blocks/bias.sp
 .include ../blocks/comparator.sp
 
-.param vx=0 vover=0 vtarget=0 tover=1u tight=0
+.param vx=0 vover=0 vtarget=0 tover=1u tight=0 tfine=1u
 .csparam tight={tight}
 
 * supplies and references through their bench impedances
@@ -42,6 +42,25 @@ vaz0 az0_s 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 vtg tg_s 0 pwl(0 {vdd} 125n {vdd} 125.2n 0)
 vvcm vcmen_s 0 pwl(0 0 150n 0 150.2n {vdd})
 vstr strobe_s 0 pwl(0 0 175n 0 175.2n {vdd} 200n {vdd} 200.2n 0)
+
+* a breakpoint every 0.1 ns for 3 ns after the strobe edge holds the step short through the latch's first
+* phase, since steps that grew to 0.4 ns there ended two runs with a timestep too small. The tight
+* variant adds one every 10 ps over the same 3 ns from tfine, which every other run leaves past the end
+vpace pace 0 pwl(0 0 175.3n 0 175.4n 0 175.5n 0 175.6n 0 175.7n 0 175.8n 0 175.9n 0 176.0n 0 176.1n 0 176.2n 0 176.3n 0 176.4n 0 176.5n 0 176.6n 0 176.7n 0 176.8n 0 176.9n 0 177.0n 0 177.1n 0 177.2n 0 177.3n 0 177.4n 0 177.5n 0 177.6n 0 177.7n 0 177.8n 0 177.9n 0 178.0n 0 178.1n 0 178.2n 0)
+rpace pace 0 1k
+vfine fine 0 pwl(0 0
++ {tfine+10p} 0 {tfine+20p} 0 {tfine+30p} 0 {tfine+40p} 0 {tfine+50p} 0 {tfine+60p} 0 {tfine+70p} 0 {tfine+80p} 0 {tfine+90p} 0 {tfine+100p} 0 {tfine+110p} 0 {tfine+120p} 0 {tfine+130p} 0 {tfine+140p} 0 {tfine+150p} 0 {tfine+160p} 0 {tfine+170p} 0 {tfine+180p} 0 {tfine+190p} 0 {tfine+200p} 0 {tfine+210p} 0 {tfine+220p} 0 {tfine+230p} 0 {tfine+240p} 0 {tfine+250p} 0 {tfine+260p} 0 {tfine+270p} 0 {tfine+280p} 0 {tfine+290p} 0 {tfine+300p} 0
++ {tfine+310p} 0 {tfine+320p} 0 {tfine+330p} 0 {tfine+340p} 0 {tfine+350p} 0 {tfine+360p} 0 {tfine+370p} 0 {tfine+380p} 0 {tfine+390p} 0 {tfine+400p} 0 {tfine+410p} 0 {tfine+420p} 0 {tfine+430p} 0 {tfine+440p} 0 {tfine+450p} 0 {tfine+460p} 0 {tfine+470p} 0 {tfine+480p} 0 {tfine+490p} 0 {tfine+500p} 0 {tfine+510p} 0 {tfine+520p} 0 {tfine+530p} 0 {tfine+540p} 0 {tfine+550p} 0 {tfine+560p} 0 {tfine+570p} 0 {tfine+580p} 0 {tfine+590p} 0 {tfine+600p} 0
++ {tfine+610p} 0 {tfine+620p} 0 {tfine+630p} 0 {tfine+640p} 0 {tfine+650p} 0 {tfine+660p} 0 {tfine+670p} 0 {tfine+680p} 0 {tfine+690p} 0 {tfine+700p} 0 {tfine+710p} 0 {tfine+720p} 0 {tfine+730p} 0 {tfine+740p} 0 {tfine+750p} 0 {tfine+760p} 0 {tfine+770p} 0 {tfine+780p} 0 {tfine+790p} 0 {tfine+800p} 0 {tfine+810p} 0 {tfine+820p} 0 {tfine+830p} 0 {tfine+840p} 0 {tfine+850p} 0 {tfine+860p} 0 {tfine+870p} 0 {tfine+880p} 0 {tfine+890p} 0 {tfine+900p} 0
++ {tfine+910p} 0 {tfine+920p} 0 {tfine+930p} 0 {tfine+940p} 0 {tfine+950p} 0 {tfine+960p} 0 {tfine+970p} 0 {tfine+980p} 0 {tfine+990p} 0 {tfine+1000p} 0 {tfine+1010p} 0 {tfine+1020p} 0 {tfine+1030p} 0 {tfine+1040p} 0 {tfine+1050p} 0 {tfine+1060p} 0 {tfine+1070p} 0 {tfine+1080p} 0 {tfine+1090p} 0 {tfine+1100p} 0 {tfine+1110p} 0 {tfine+1120p} 0 {tfine+1130p} 0 {tfine+1140p} 0 {tfine+1150p} 0 {tfine+1160p} 0 {tfine+1170p} 0 {tfine+1180p} 0 {tfine+1190p} 0 {tfine+1200p} 0
++ {tfine+1210p} 0 {tfine+1220p} 0 {tfine+1230p} 0 {tfine+1240p} 0 {tfine+1250p} 0 {tfine+1260p} 0 {tfine+1270p} 0 {tfine+1280p} 0 {tfine+1290p} 0 {tfine+1300p} 0 {tfine+1310p} 0 {tfine+1320p} 0 {tfine+1330p} 0 {tfine+1340p} 0 {tfine+1350p} 0 {tfine+1360p} 0 {tfine+1370p} 0 {tfine+1380p} 0 {tfine+1390p} 0 {tfine+1400p} 0 {tfine+1410p} 0 {tfine+1420p} 0 {tfine+1430p} 0 {tfine+1440p} 0 {tfine+1450p} 0 {tfine+1460p} 0 {tfine+1470p} 0 {tfine+1480p} 0 {tfine+1490p} 0 {tfine+1500p} 0
++ {tfine+1510p} 0 {tfine+1520p} 0 {tfine+1530p} 0 {tfine+1540p} 0 {tfine+1550p} 0 {tfine+1560p} 0 {tfine+1570p} 0 {tfine+1580p} 0 {tfine+1590p} 0 {tfine+1600p} 0 {tfine+1610p} 0 {tfine+1620p} 0 {tfine+1630p} 0 {tfine+1640p} 0 {tfine+1650p} 0 {tfine+1660p} 0 {tfine+1670p} 0 {tfine+1680p} 0 {tfine+1690p} 0 {tfine+1700p} 0 {tfine+1710p} 0 {tfine+1720p} 0 {tfine+1730p} 0 {tfine+1740p} 0 {tfine+1750p} 0 {tfine+1760p} 0 {tfine+1770p} 0 {tfine+1780p} 0 {tfine+1790p} 0 {tfine+1800p} 0
++ {tfine+1810p} 0 {tfine+1820p} 0 {tfine+1830p} 0 {tfine+1840p} 0 {tfine+1850p} 0 {tfine+1860p} 0 {tfine+1870p} 0 {tfine+1880p} 0 {tfine+1890p} 0 {tfine+1900p} 0 {tfine+1910p} 0 {tfine+1920p} 0 {tfine+1930p} 0 {tfine+1940p} 0 {tfine+1950p} 0 {tfine+1960p} 0 {tfine+1970p} 0 {tfine+1980p} 0 {tfine+1990p} 0 {tfine+2000p} 0 {tfine+2010p} 0 {tfine+2020p} 0 {tfine+2030p} 0 {tfine+2040p} 0 {tfine+2050p} 0 {tfine+2060p} 0 {tfine+2070p} 0 {tfine+2080p} 0 {tfine+2090p} 0 {tfine+2100p} 0
++ {tfine+2110p} 0 {tfine+2120p} 0 {tfine+2130p} 0 {tfine+2140p} 0 {tfine+2150p} 0 {tfine+2160p} 0 {tfine+2170p} 0 {tfine+2180p} 0 {tfine+2190p} 0 {tfine+2200p} 0 {tfine+2210p} 0 {tfine+2220p} 0 {tfine+2230p} 0 {tfine+2240p} 0 {tfine+2250p} 0 {tfine+2260p} 0 {tfine+2270p} 0 {tfine+2280p} 0 {tfine+2290p} 0 {tfine+2300p} 0 {tfine+2310p} 0 {tfine+2320p} 0 {tfine+2330p} 0 {tfine+2340p} 0 {tfine+2350p} 0 {tfine+2360p} 0 {tfine+2370p} 0 {tfine+2380p} 0 {tfine+2390p} 0 {tfine+2400p} 0
++ {tfine+2410p} 0 {tfine+2420p} 0 {tfine+2430p} 0 {tfine+2440p} 0 {tfine+2450p} 0 {tfine+2460p} 0 {tfine+2470p} 0 {tfine+2480p} 0 {tfine+2490p} 0 {tfine+2500p} 0 {tfine+2510p} 0 {tfine+2520p} 0 {tfine+2530p} 0 {tfine+2540p} 0 {tfine+2550p} 0 {tfine+2560p} 0 {tfine+2570p} 0 {tfine+2580p} 0 {tfine+2590p} 0 {tfine+2600p} 0 {tfine+2610p} 0 {tfine+2620p} 0 {tfine+2630p} 0 {tfine+2640p} 0 {tfine+2650p} 0 {tfine+2660p} 0 {tfine+2670p} 0 {tfine+2680p} 0 {tfine+2690p} 0 {tfine+2700p} 0
++ {tfine+2710p} 0 {tfine+2720p} 0 {tfine+2730p} 0 {tfine+2740p} 0 {tfine+2750p} 0 {tfine+2760p} 0 {tfine+2770p} 0 {tfine+2780p} 0 {tfine+2790p} 0 {tfine+2800p} 0 {tfine+2810p} 0 {tfine+2820p} 0 {tfine+2830p} 0 {tfine+2840p} 0 {tfine+2850p} 0 {tfine+2860p} 0 {tfine+2870p} 0 {tfine+2880p} 0 {tfine+2890p} 0 {tfine+2900p} 0 {tfine+2910p} 0 {tfine+2920p} 0 {tfine+2930p} 0 {tfine+2940p} 0 {tfine+2950p} 0 {tfine+2960p} 0 {tfine+2970p} 0 {tfine+2980p} 0 {tfine+2990p} 0 {tfine+3000p} 0)
+rfine fine 0 1k
+
 ra1 az1_s az1 50
 ra2 az2_s az2 50
 ra0 az0_s az0 50
@@ -66,7 +85,7 @@ xff q qn strobe dec vdd vdd 0 sg13g2_dfrbp_1
 * settle near its metastable point, and dec then moved before the first phase
 .ic v(dec)=0
 
-* klu, since the default solver lost a search frame at ss to a timestep too small
+* klu, which gave the default solver's figures to every printed digit on 20 samples at ss
 .options klu
 
 .control
@@ -80,6 +99,7 @@ set tight = $&tight
 set step = 0.5n
 if $tight > 0
   set step = 0.05n
+  alterparam tfine = 175.2n
 end
 
 * two frames 1 mV apart give the gains, the stored offsets and a first estimate of the trip point

@@ -150,14 +150,15 @@ Numerical error of the offset bench
 -----------------------------------
 
 The residual offset is the difference of two stored charges and only tens of microvolts, so the offset
-bench's numerical error was bounded on its final form (two gain frames, six strobes over 1 mV, the recovery
-in the last strobe's frame, KLU). Ten samples of the sign-off draw at ss_1p08V_m20C and ff_1p32V_85C, vcm
-0.6 V, ran with the bench's own settings (``signoff sim signoff/banos.toml offset --corner
-ss_1p08V_m20C,ff_1p32V_85C --at vcm=0.6 --samples 10 -j 3``) and again with ``--at tight=1``, which sets
-reltol to 1e-5 in place of the sign-off's 1e-4 and the largest step to 0.05 ns in place of 0.5 ns, over
-every frame and so around every switch edge. The search ends on a 15.6 uV grid, so a sample may move by one
-search step plus 10 uV, the two-frame estimate and the latch input at the trip over G by 10 uV, and the
-sigma by 5 %.
+bench's numerical error was bounded on its final form: two gain frames, six strobes over 1 mV, the recovery
+in the last strobe's frame, KLU, a 0.5 ns largest step and a breakpoint every 0.1 ns over the 3 ns after the
+strobe edge. Ten samples of the sign-off draw at ss_1p08V_m20C and ff_1p32V_85C, vcm 0.6 V, ran with the
+bench's own settings (``signoff sim signoff/banos.toml offset --corner ss_1p08V_m20C,ff_1p32V_85C --at
+vcm=0.6 --samples 10 -j 3``) and again with ``--at tight=1``. The tight run sets reltol to 1e-5 in place of
+the sign-off's 1e-4, the largest step to 0.05 ns in every frame, so around every switch edge, and a
+breakpoint every 10 ps over the 3 ns after the strobe edge. The search ends on a 15.6 uV grid, so a sample
+may move by one search step plus 10 uV, the two-frame estimate and the latch input at the trip over G by
+10 uV, and the sigma by 5 %.
 
 .. list-table::
    :header-rows: 1
@@ -167,33 +168,33 @@ sigma by 5 %.
      - ff_1p32V_85C
      - Bound
    * - search result (residual_mv), largest move
-     - 15.61 uV in sample 4, one step; the other nine within 0.17 uV
+     - 0.17 uV
      - 15.68 uV in sample 9, one step; the other nine within 0.22 uV
      - 25.6 uV
    * - two-frame estimate (residual_mv - search_mv), largest move
      - 0.17 uV
      - 0.22 uV
      - 10 uV
-   * - latch input at the trip over G (latch_mv) at the same strobe input, largest move
-     - 0.05 uV
+   * - latch input at the trip over G (latch_mv), largest move
+     - 0.00 uV
      - 0.00 uV
      - 10 uV
    * - residual sigma of the ten samples
-     - 70.70 to 71.63 uV, +1.3 %
+     - 71.68 to 71.63 uV, -0.1 %
      - 108.00 to 105.81 uV, -2.0 %
      - 5 %
    * - recovery_ns
      - 32.4 to 32.6 ns, 0.10 ns longer
      - 20.7 to 21.0 ns, 0.18 ns longer
      - printed
-   * - CPU time of the twenty runs, signoff included
-     - 361 s with the bench's settings, 1541 s tight (both corners)
-     -
+   * - CPU time of the twenty runs (both corners, signoff included)
+     - 460 s with the bench's settings
+     - 1885 s tight
      -
 
-Every figure stays inside its bound, so the bench's own settings were kept. In ss sample 4 the tight
-search also took its last strobe two steps higher, which moved latch_mv by 31.30 uV, since that figure is read
-at the last strobe's input; at the same input it moved by 0.05 uV.
+Every figure stays inside its bound, so no setting was tightened beyond the breakpoints after the strobe,
+which were added for the aborts described in doc/failures.rst. Before those breakpoints the same study gave
+the same figures except ss sample 4, whose search ended one step (15.61 uV) below the tight result.
 
 The bench before this change carried the recovery step's breakpoint at 176 ns, 1 ns into the strobe, in
 every search frame. Three samples of seed 7 at ss_1p08V_m20C and vcm 0.6 V were run tight as well, and the
@@ -204,8 +205,8 @@ old bench's result of sample 18 lies two steps from it:
 
    * - Seed 7, ss_1p08V_m20C, vcm 0.6 V
      - old bench (eight strobes over 4 mV, breakpoint at 176 ns)
-     - final bench
-     - final bench, tight
+     - bench without the strobe breakpoints
+     - same, tight
    * - sample 1
      - -0.1339 mV
      - -0.1339 mV
@@ -219,7 +220,7 @@ old bench's result of sample 18 lies two steps from it:
      - -0.0039 mV
      - -0.0038 mV
 
-Of the first 20 samples of seed 7 at that point, the final bench and the old one gave the same search
-result in 18 and the two-frame estimate to the printed digits in all 20. The last strobe's frame also
-holds the recovery. Run with that part taken out (the same decks, ten samples of the study above), it gave
-residual_mv, latch_mv and raw_mv to every printed digit, so the recovery leaves the search untouched.
+The last strobe's frame also holds the recovery. Run with that part taken out (the decks of the study above before the
+strobe breakpoints, samples 1 to 5 at both corners), it gave residual_mv, latch_mv and raw_mv to every printed digit, so
+the recovery leaves the search untouched. Against the old bench's separate recovery frame (0.2 ns largest
+step, 20 samples of seed 7 at ss_1p08V_m20C and vcm 0.6 V), recovery_ns is 0.07 ns shorter.

@@ -291,10 +291,15 @@ runs in doc/corners.rst bound the final bench.
 
 Search frame lost to a timestep too small
 -----------------------------------------
-Once the breakpoint was gone, sample 1 of seed 7 at ss_1p08V_m20C and vcm 0.6 V aborted with 'Timestep too
-small' at vcmp 2.5 ns after the strobe of its fifth search frame, a frame with no step at all. The aborts of
-the recovery frames, 1.4 to 2.6 ns after a step at 175 ns, came at the same point of the frame, with the
-latch's decision. The frame alone ran through with KLU, with reltol 1e-5, with a 0.1 ns or 0.05 ns largest
-step and with the trapezoidal method, so the abort is a Newton failure that any small change of the time
-steps moves. The bench now uses KLU, which gave every printed figure of 20 samples to the printed digits
-and ran sample 1 through.
+Once the breakpoint at 176 ns was gone, sample 1 of seed 7 at ss_1p08V_m20C and vcm 0.6 V aborted with
+'Timestep too small' at vcmp 2.5 ns after the strobe of its fifth search frame, a frame with no step at all.
+The aborts of the recovery frames, 1.4 to 2.6 ns after a step at 175 ns, came at the same point of the frame.
+That frame alone ran through with KLU, with reltol 1e-5, with a 0.1 or 0.05 ns largest step and with the
+trapezoidal method, and KLU gave every printed figure of 20 samples to the printed digits, so KLU was taken.
+In `make offset-seed` with KLU, sample 55 at tt_1p20V_27C and vcm 0.55 V then aborted the same way 1.5 ns
+after the strobe of its second search frame (1 of the first 131 runs, after which the run was stopped). Its
+saved waveform shows the cause: through the latch's first phase, where both of its outputs fall together by
+0.17 V in 0.37 ns, the step had grown from 0.07 to 0.37 ns, and the point after it gave Newton no start
+from which it converged. A breakpoint every 0.1 ns over the 3 ns after the strobe edge holds the step short
+there, and that frame runs through with it, as it does with the old lone breakpoint at 176 ns, a 0.2 ns
+largest step or a breakpoint every 0.25 ns. The bench now has the 0.1 ns breakpoints in every frame.
