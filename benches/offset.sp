@@ -29,7 +29,7 @@ rin vinn_s vinn 1k
 * vcm of each side carries half the test difference vx. Only the last strobe's frame moves it on, after its
 * decision, to the overload vover at tover and 25 ns later to vtarget in 1 ns, about the rate at which the
 * bottom plates follow a bit's switches. Every other frame leaves tover at 1 us, past its end, so that its
-* source is flat and sets no breakpoint, because a breakpoint near the strobe moved the search by up to 0.2 mV
+* source is flat and sets no breakpoint, because a lone one at 176 ns moved the search by up to 0.2 mV
 vcp vcmp_s 0 pwl(0 {vcm+vx/2} {tover} {vcm+vx/2} {tover+1n} {vcm+vover/2} {tover+25n} {vcm+vover/2} {tover+26n} {vcm+vtarget/2})
 rcp vcmp_s vcmp 50
 vcn vcmn_s 0 pwl(0 {vcm-vx/2} {tover} {vcm-vx/2} {tover+1n} {vcm-vover/2} {tover+25n} {vcm-vover/2} {tover+26n} {vcm-vtarget/2})
