@@ -379,3 +379,29 @@ on, and sign-off voided all eight runs. Icarus had run on to a delayed output ah
 ngspice then rejected, by up to 26 ps, and Icarus cannot step back. The codes were still those of the
 transistor logic. The delays now sit in XSPICE buffers and inverters after d_cosim, which the analog
 solver can roll back, and the Verilog wrapper has none.
+
+Search moved by a breakpoint in the strobe
+------------------------------------------
+The recovery frame's vcm step was a source of every frame, so each search frame carried its breakpoint at
+176 ns, 1 ns into the strobe, where ngspice restarts its integration at first order during the latch's
+regeneration. With the step's source flat in the search frames, 2 of 20 samples of seed 7 at ss_1p08V_m20C
+and vcm 0.6 V ended one and two search steps away (sample 8, -0.224 to -0.240 mV; sample 18, 0.027 to
+-0.004 mV). A run with reltol 1e-5 and a 0.05 ns largest step gave -0.224 and -0.004 mV, so the breakpoint had
+moved sample 18 by two steps, past the bound of one step plus 10 uV. The recovery step's source now holds
+its time as a parameter that every frame but the recovery one leaves past its end, and the numerical-error
+runs in doc/corners.rst bound the final bench.
+
+Search frame lost to a timestep too small
+-----------------------------------------
+Once the breakpoint at 176 ns was gone, sample 1 of seed 7 at ss_1p08V_m20C and vcm 0.6 V aborted with
+'Timestep too small' at vcmp 2.5 ns after the strobe of its fifth search frame, a frame with no step at all.
+The aborts of the recovery frames, 1.4 to 2.6 ns after a step at 175 ns, came at the same point of the frame.
+That frame alone ran through with KLU, with reltol 1e-5, with a 0.1 or 0.05 ns largest step and with the
+trapezoidal method, and KLU gave every printed figure of 20 samples to the printed digits, so KLU was taken.
+In `make offset-seed` with KLU, sample 55 at tt_1p20V_27C and vcm 0.55 V then aborted the same way 1.5 ns
+after the strobe of its second search frame (1 of the first 131 runs, after which the run was stopped). Its
+saved waveform shows the cause: through the latch's first phase, where both of its outputs fall together by
+0.17 V in 0.37 ns, the step had grown from 0.07 to 0.37 ns, and the point after it gave Newton no start
+from which it converged. A breakpoint every 0.1 ns over the 3 ns after the strobe edge holds the step short
+there, and that frame runs through with it, as it does with the old lone breakpoint at 176 ns, a 0.2 ns
+largest step or a breakpoint every 0.25 ns. The bench now has the 0.1 ns breakpoints in every frame.
