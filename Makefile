@@ -134,8 +134,11 @@ fullscale-step: rtl layout extracted
 	signoff sim $(CONFIG) adc_step --corner ss_1p08V_m20C --at vin_first=-0.59 --at vin_second=0.59 -j $(JOBS) --out build/fullscale-step/runs > build/fullscale-step/sim.txt 2>&1; \
 	status=$$?; $(PYTHON) -m measure.frame --collect build/fullscale-step/runs > build/fullscale-step.txt; cat build/fullscale-step.txt; exit $$status
 
-# 24 frames of 7 to 8 cpu minutes each, about 190 cpu minutes
+# 24 frames a corner on the adc_cosim bench, which gave the transistor logic's codes at the own rows' inputs,
+# about 1 cpu minute each; the issue's corner is ss_1p08V_m20C, RESIDUE_CORNER runs another
+RESIDUE_CORNER ?= ss_1p08V_m20C
+
 residues: rtl layout extracted
-	mkdir -p build/residues
-	signoff sim $(CONFIG) adc --corner ss_1p08V_m20C --at vin=$(RESIDUE_VIN) -j $(JOBS) --out build/residues/runs > build/residues/sim.txt 2>&1; \
-	status=$$?; $(PYTHON) -m measure.frame --collect build/residues/runs > build/residues.txt; cat build/residues.txt; exit $$status
+	mkdir -p build/residues/$(RESIDUE_CORNER)
+	signoff sim $(CONFIG) adc_cosim --corner $(RESIDUE_CORNER) --at vin=$(RESIDUE_VIN) -j $(JOBS) --out build/residues/$(RESIDUE_CORNER)/runs > build/residues/$(RESIDUE_CORNER)/sim.txt 2>&1; \
+	status=$$?; $(PYTHON) -m measure.frame --collect build/residues/$(RESIDUE_CORNER)/runs > build/residues/$(RESIDUE_CORNER).txt; cat build/residues/$(RESIDUE_CORNER).txt; exit $$status

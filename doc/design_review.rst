@@ -5,8 +5,8 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
 specification followed. Each finding below gives the failing case, its severity, the fix, and the
 bench or run that covers it. Findings R1 to R5 are serious. C1 to C5 come from the second reading.
 V1 to V10 and H1 come from the review of the first cut on the schematic, and D1 to D4 from the review
-of the plan for the drawn comparator core. W2 comes from the review of the drawn core, the model and the
-logic.
+of the plan for the drawn comparator core. W1 to W6 come from the review of the drawn core, the model and
+the logic, and P2, P4 and P6 from a reading of the plan's Simulation cost section.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +224,16 @@ logic.
      - moderate
      - In evaluation each set line is driven to a rail by a pull-down on its own latch node.
      - latch bench at 0.2 mV at ss_1p08V_m20C.
+   * - W1
+     - A clean clone's sign-off ended SIGNOFF FAIL: the builds of the faults latch_tail_phase_decision and
+       latch_sr_hold stopped with FileNotFoundError on via_stack_code_pre.py and bondpad_code_pre.py. The
+       kit's PCell library writes its preprocessed modules under fixed names in Python's temporary folder,
+       and fault copies building at the same time deleted each other's files.
+     - serious
+     - Every KLayout run of the Makefile has TMPDIR set to build/tmp inside its own copy (failure note on
+       parallel layout builds).
+     - tests/test_layout_builds.py: four copies build their layouts at once, three times, with one outside
+       TMPDIR given to all; it failed on the old Makefile and passes now. .ci/run on a clean clone.
    * - W2
      - At ss_1p08V_m20C a residue of 0.25 LSB of the MSB overload's own sign was decided wrong: +0.300293 V
        gave 767 and -0.300293 V gave 256. The top plates overshot the MSB step by 56 mV while the other
@@ -244,6 +254,14 @@ logic.
        7.3), and the latch fault is no longer aimed at the offset rows twice. KLU could not find the whole-ADC operating point, so those decks keep
        Sparse 1.3 (failure note on KLU).
      - .ci/run prints the CPU time of its child processes beside its wall time; the README's run times.
+   * - W5
+     - The sign-off labels offset_residual, decision_time and the other comparator rows "met on the
+       schematic", where the specification says extracted, because their benches hold the bias block, the
+       switch and the kit's flop as schematics.
+     - moderate
+     - Open: the plan's Drawn converter section draws every block; until then the rows say "on the
+       schematic" and signoff/pending lists the undrawn cells (drawn_converter).
+     - the sign-off's own label on every comparator row, once the converter is drawn.
    * - P2
      - With the plan's speed-ups the sign-off still came to about 290 CPU minutes before drawing.
      - serious
