@@ -85,11 +85,22 @@ xff q qn strobe dec vdd vdd 0 sg13g2_dfrbp_1
 * settle near its metastable point, and dec then moved before the first phase
 .ic v(dec)=0
 
-* klu, which gave the default solver's figures to every printed digit on 20 samples at ss
+* klu, which gave the default solver's figures to every printed digit on 20 samples at ss. Without the
+* transient fallback, sparse 1.3 finds no operating point in 16 of 540 runs of seed 11 at ss, klu in 2
 .options klu
+
+* the bottom plates start at the input's 0.6 v, where the tracking switches hold them: without this, source
+* stepping left them floating behind open switches (a singular matrix at botn), and 3 of the sign-off
+* seed's 270 runs at ss found no operating point once the transient fallback was off
+.nodeset v(botp)=0.6 v(botn)=0.6
 
 .control
 set num_threads=1
+
+* no transient fallback: an operating point that gmin or source stepping can't find stops the run with an
+* error, which voids it, where the fallback's end state would have passed unchecked in every frame after the
+* first
+optran 1 1 1 0 10u 0
 set lsb = 1.171875e-3
 save v(dec) v(valid) v(topp) v(topn) v(cm1) v(cm2) v(xcmp.o1p) v(xcmp.o1n) v(xcmp.o2p) v(xcmp.o2n) v(xcmp.lp) v(xcmp.ln)
 

@@ -142,12 +142,28 @@ it ran on. Codes are given with the ideal code in parentheses.
        residual. Every search decided. The sigma of the 60 printed residuals is 0.090 to 0.101 mV at ss,
        0.098 to 0.103 mV at tt and 0.127 to 0.128 mV at ff (limit 0.4, stretch 0.2), and of the raw offset
        0.71 to 0.83 mV. Listed as an open item, offset_recovery_step
+   * - ``make offset-seed`` (seed 7) and ``make offset-seed SEED=11``: 60 samples at the three sign-off
+       corners and vcm 0.55, 0.6 and 0.65 V each, KLU, before the bench turned the transient fallback off
+     - extracted comparator (merged fingers) with 8 um and 5 um lead capacitors, latch, the final benches
+     - Seed 7: 540 of 540 runs gave every figure, no operating point came from the fallback, and every
+       recovery frame finished (recovery_ns 14.1 to 22.0 ns). Residual sigma 0.081 to 0.103 mV at ss, 0.088
+       to 0.089 mV at tt and 0.114 to 0.116 mV at ff (limit 0.4, stretch 0.2); raw 0.64 to 0.76 mV.
+       Seed 11: every recovery frame finished, but 3 runs give no value, all at ss: sample 22 at vcm 0.65 V
+       lost a search frame to 'Timestep too small' at 5.6 ns (at vinp), and sample 39 at vcm 0.6 and
+       0.65 V found the operating point of its fourth frame only by the transient fallback, which the
+       bench did not notice then and now counts as a failed run. Without those three, residual sigma 0.081
+       to 0.107 mV at ss, 0.089 to 0.091 mV at tt and 0.119 to 0.122 mV at ff; raw 0.79 to 0.90 mV. Open
+       item offset_seed_operating_point
+   * - the same with Sparse 1.3 in place of KLU and no transient fallback
+     - as above
+     - Seed 11: samples 22 and 39 ran through, but 16 of 540 runs, all at ss_1p08V_m20C, found no operating
+       point. Seed 7, stopped after 448 runs: 7 found no operating point. The bench keeps KLU
    * - ``codes_recovery`` points, -0.299707 and +0.299707 V at ss_1p08V_m20C
      - extracted comparator (per finger) and latch
      - 256 (256) and 767 (767), 0.25 LSB each
    * - ``codes_recovery`` points, -0.300293, -0.299707, +0.299707 and +0.300293 V at ss_1p08V_m20C
      - extracted comparator (merged fingers) and latch, 7 um lead capacitors in preamp1 and 5 um in
-       preamp2, vcm switches three times as wide
+       preamp2, vcm switches three times as wide (the third try in doc/failures.rst, not kept)
      - 255 (255), 256 (256), 767 (767) and 768 (768), 0.25 LSB each; with the 14 um and 10 um lead
        capacitors and the first vcm switches +0.300293 V had given 767 and -0.300293 V 256
    * - adc bench after the top level was split into adc_analog and adc, tt_1p20V_27C at 0.2587 V and
@@ -163,6 +179,41 @@ it ran on. Codes are given with the ideal code in parentheses.
        767 (768) at -0.300293 and +0.300293 V, the miss of the overload's own sign that the design review
        lists as W2. No operating point came from the transient fallback in either bench. adc_cosim took 58
        CPU-s a frame, adc 407 CPU-s
+   * - adc and adc_cosim again at ss_1p08V_m20C after the recovery mend (``signoff sim signoff/banos.toml
+       adc`` and ``adc_cosim`` with ``--at vin=...``)
+     - extracted comparator (merged fingers) with 8 um and 5 um lead capacitors, latch, wider vcm switches
+     - adc, logic on transistors: 255 (255), 256 (256), 767 (767) and 768 (768) at -0.300293, -0.299707,
+       +0.299707 and +0.300293 V. adc_cosim: the same four codes, and 254 (254), 257 (257), 766 (766) and
+       769 (769) at -0.3018, -0.2982, +0.2982 and +0.3018 V. No operating point came from the transient
+       fallback. The transistor logic was not rerun at the four codes_overload inputs after the mend
+   * - ``make residues``: 0.25 and 0.5 LSB either side of the code edges at +-0.15, +-0.3 and +-0.45 V, the
+       first three overloads, ss_1p08V_m20C
+     - adc_cosim, the final circuit
+     - 24 of 24 codes ideal, 0 runs failed: 127 (127), 127, 128, 128 at -0.450586, -0.450293, -0.449707 and
+       -0.449414 V; 255, 255, 256, 256 about -0.3 V; 383, 383, 384, 384 about -0.15 V; 639, 639, 640, 640
+       about +0.15 V; 767, 767, 768, 768 about +0.3 V; 895, 895, 896, 896 about +0.45 V, each ideal
+   * - ``make residues RESIDUE_CORNER=tt_1p20V_27C``
+     - adc_cosim, the final circuit; its bridges' delays are those measured at ss_1p08V_m20C
+     - 24 of 24 codes ideal, 0 runs failed
+   * - ``make residues RESIDUE_CORNER=ff_1p32V_85C``
+     - adc_cosim, the final circuit; bridges as measured at ss_1p08V_m20C
+     - 23 of 24 codes ideal, 0 runs failed; -0.450293 V gave 128 (127), 0.75 LSB, a residue of the sign of
+       the two overloads before it. Open item residue_after_two_overloads
+   * - code edges at ff_1p32V_85C: adc_cosim at 0, 0.05, ... 0.35 mV below -0.45 V, 0 V and +0.45 V
+       (``signoff sim signoff/banos.toml adc_cosim --corner ff_1p32V_85C --at vin=...``, 24 frames)
+     - adc_cosim, the final circuit
+     - the code changes 0.30 to 0.35 mV below -0.45 V (128 down to -0.4503 V, 127 from -0.45035 V),
+       0.20 to 0.25 mV below 0 V and 0.15 to 0.20 mV below +0.45 V: the systematic offset moves every edge by
+       about 0.2 mV, and the -0.45 V edge moves about 0.1 mV further (doc/failures.rst)
+   * - ``make midscale`` on the final decks
+     - extracted comparator (merged fingers) and latch, the mended circuit
+     - 510 (510), 510 (510), 511 (511), 511 (511), 511 (511), 512 (512), 513 (512), 513 (513) for -2.2,
+       -1.5, -0.9, -0.58, -0.2, +0.3, +1.1 and +2.1 mV; 8 runs, 0 failed, none from the transient
+       fallback. +1.1 mV lies 0.06 LSB below the edge to 513 and reads one code high (0.561 LSB) through the drawn
+       core's systematic offset, as in codes_typical at 0.0011 V. Power 199.5 to 199.8 uW
+   * - ``make fullscale-step`` on the final decks
+     - extracted comparator (merged fingers) and latch, the mended circuit
+     - 8 (8) then 1015 (1015), 0.033 LSB from the ideal, 1 run, 0 failed
 
 Logic in co-simulation
 ----------------------
@@ -242,11 +293,19 @@ bench's numerical error was bounded on its final form: two gain frames, six stro
 in the last strobe's frame, KLU, a 0.5 ns largest step and a breakpoint every 0.1 ns over the 3 ns after the
 strobe edge. Ten samples of the sign-off draw at ss_1p08V_m20C and ff_1p32V_85C, vcm 0.6 V, ran with the
 bench's own settings (``signoff sim signoff/banos.toml offset --corner ss_1p08V_m20C,ff_1p32V_85C --at
-vcm=0.6 --samples 10 -j 3``) and again with ``--at tight=1``. The tight run sets reltol to 1e-5 in place of
+vcm=0.6 --samples 10 -j 2``) and again with ``--at tight=1``. The tight run sets reltol to 1e-5 in place of
 the sign-off's 1e-4, the largest step to 0.05 ns in every frame, so around every switch edge, and a
 breakpoint every 10 ps over the 3 ns after the strobe edge. The search ends on a 15.6 uV grid, so a sample
 may move by one search step plus 10 uV, the two-frame estimate and the latch input at the trip over G by
 10 uV, and the sigma by 5 %.
+
+The table below comes from the mended comparator (8 um and 5 um lead capacitors, the wider vcm switches),
+extracted with merged fingers. In the tight run, sample 1 at ss_1p08V_m20C lost its operating point: with
+reltol 1e-5 KLU's dynamic and true gmin stepping and source stepping all failed, and the transient fallback
+stopped on 'timestep too small', so signoff read that run as giving no value. The same deck with
+``.options sparse`` in place of ``.options klu`` found the point by dynamic gmin stepping (also with more
+gmin steps or 1000 iterations KLU did not), and its figures stand for that sample in the table. The bench's
+own settings found every operating point by a direct Newton solve or dynamic gmin stepping.
 
 .. list-table::
    :header-rows: 1
@@ -256,33 +315,31 @@ may move by one search step plus 10 uV, the two-frame estimate and the latch inp
      - ff_1p32V_85C
      - Bound
    * - search result (residual_mv), largest move
-     - 0.17 uV
-     - 15.68 uV in sample 9, one step; the other nine within 0.22 uV
+     - 0.12 uV (sample 8); sample 1 0.03 uV with Sparse
+     - 0.21 uV (samples 4 and 8)
      - 25.6 uV
    * - two-frame estimate (residual_mv - search_mv), largest move
-     - 0.17 uV
-     - 0.22 uV
+     - 0.12 uV
+     - 0.21 uV
      - 10 uV
    * - latch input at the trip over G (latch_mv), largest move
-     - 0.00 uV
-     - 0.00 uV
+     - 0.005 uV
+     - 0.001 uV
      - 10 uV
    * - residual sigma of the ten samples
-     - 71.68 to 71.63 uV, -0.1 %
-     - 108.00 to 105.81 uV, -2.0 %
+     - 94.24 to 94.22 uV, -0.02 %
+     - 131.11 to 131.11 uV, -0.002 %
      - 5 %
    * - recovery_ns
-     - 32.4 to 32.6 ns, 0.10 ns longer
-     - 20.7 to 21.0 ns, 0.18 ns longer
+     - 21.6 to 21.8 ns, 0.18 ns longer
+     - 14.8 to 15.0 ns, 0.22 to 0.24 ns longer
      - printed
-   * - CPU time of the twenty runs (both corners, signoff included)
-     - 460 s with the bench's settings
-     - 1885 s tight
-     -
 
 Every figure stays inside its bound, so no setting was tightened beyond the breakpoints after the strobe,
-which were added for the aborts described in doc/failures.rst. Before those breakpoints the same study gave
-the same figures except ss sample 4, whose search ended one step (15.61 uV) below the tight result.
+which were added for the aborts described in doc/failures.rst. The same study on the comparator before the
+recovery mend gave moves of at most 0.22 uV as well, except ff sample 9, whose search ended one step
+(15.68 uV) away, and sigma moves of -0.1 % at ss and -2.0 % at ff. Before the breakpoints after the strobe,
+ss sample 4 had ended one step (15.61 uV) below the tight result.
 
 The bench before this change carried the recovery step's breakpoint at 176 ns, 1 ns into the strobe, in
 every search frame. Three samples of seed 7 at ss_1p08V_m20C and vcm 0.6 V were run tight as well, and the

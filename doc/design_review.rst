@@ -244,7 +244,9 @@ the logic, and P2, P4 and P6 from a reading of the plan's Simulation cost sectio
        capacitors are 8 um (preamp1) and 5 um (preamp2) squares in place of 14 and 10 um, which keeps
        every common-mode loop at 60.8 degrees or more (the failure notes on the residue).
      - codes_recovery at -0.300293, -0.299707, +0.299707 and +0.300293 V; make residues (0.25 and 0.5 LSB
-       either side of the code edges at +-0.15, +-0.3 and +-0.45 V at ss_1p08V_m20C).
+       either side of the code edges at +-0.15, +-0.3 and +-0.45 V): 24 of 24 right at ss_1p08V_m20C and
+       tt_1p20V_27C, 23 of 24 at ff_1p32V_85C, where -0.450293 V reads 128 (127) after two overloads of its
+       own sign with the systematic offset at its largest; open item residue_after_two_overloads.
    * - W3
      - The sign-off's runs added up to about 470 CPU minutes, past 120 minutes of wall time on a 4-core
        machine.
@@ -254,6 +256,18 @@ the logic, and P2, P4 and P6 from a reading of the plan's Simulation cost sectio
        7.3), and the latch fault is no longer aimed at the offset rows twice. KLU could not find the whole-ADC operating point, so those decks keep
        Sparse 1.3 (failure note on KLU).
      - .ci/run prints the CPU time of its child processes beside its wall time; the README's run times.
+   * - W4
+     - A 3 ns recovery step in place of 1 ns moved two offset samples by up to 0.2 mV, against a sigma of
+       about 0.1 mV, and 3 of 540 recovery frames of seed 7 aborted with 'Timestep too small'.
+     - moderate
+     - The recovery's step source is flat in every search frame, a breakpoint every 0.1 ns holds the step
+       short for 3 ns after each strobe edge, and the bench runs on KLU. Ten samples at ss_1p08V_m20C and
+       ff_1p32V_85C, vcm 0.6 V, run again with reltol 1e-5 and a 0.05 ns largest step moved no search
+       result by more than 0.21 uV and no sigma by more than 0.02 %. Every recovery frame of 60 samples of
+       seeds 7 and 11 finished. The bench now also voids a run whose operating point only the transient
+       fallback found; 3 runs of seed 11 at ss give no value (open item offset_seed_operating_point).
+     - the numerical-error table and the offset-seed runs in doc/corners.rst; failure notes on the strobe
+       breakpoint, the lost search frame and the transient fallback.
    * - W5
      - The sign-off labels offset_residual, decision_time and the other comparator rows "met on the
        schematic", where the specification says extracted, because their benches hold the bias block, the
@@ -262,11 +276,26 @@ the logic, and P2, P4 and P6 from a reading of the plan's Simulation cost sectio
      - Open: the plan's Drawn converter section draws every block; until then the rows say "on the
        schematic" and signoff/pending lists the undrawn cells (drawn_converter).
      - the sign-off's own label on every comparator row, once the converter is drawn.
+   * - W6
+     - make midscale and make fullscale-step had last run on earlier circuits.
+     - minor
+     - Both rerun on the final decks with the mended circuit.
+     - doc/corners.rst, Long runs: make midscale gave the ideal code at 7 of 8 inputs and one code high at
+       +1.1 mV (0.561 LSB, the systematic offset, as in codes_typical); make fullscale-step gave 8 (8) then
+       1015 (1015).
    * - P2
      - With the plan's speed-ups the sign-off still came to about 290 CPU minutes before drawing.
      - serious
      - Each item of the cost table measured on the current decks and listed in the README.
      - .ci/run's CPU time; the README's run times.
+   * - P4
+     - The search ends on a 15.6 uV grid, so a bound of 10 uV a sample would fail on a real shift of 1 uV
+       about three times in four over 20 samples.
+     - moderate
+     - Each sample may move by one search step plus 10 uV, the unquantised two-frame estimate and the latch
+       input at the trip over G by 10 uV each, and the sigma by 5 %.
+     - the numerical-error runs in doc/corners.rst: largest moves 0.21 uV (search and estimate) and
+       0.005 uV (latch input), sigma -0.02 % at ss_1p08V_m20C and -0.002 % at ff_1p32V_85C.
    * - P6
      - Model frames with the logic as RTL would compare the RTL with itself.
      - moderate

@@ -405,3 +405,40 @@ saved waveform shows the cause: through the latch's first phase, where both of i
 from which it converged. A breakpoint every 0.1 ns over the 3 ns after the strobe edge holds the step short
 there, and that frame runs through with it, as it does with the old lone breakpoint at 176 ns, a 0.2 ns
 largest step or a breakpoint every 0.25 ns. The bench now has the 0.1 ns breakpoints in every frame.
+
+Tight operating point lost with KLU
+-----------------------------------
+In the numerical-error run on the mended comparator (``--at tight=1``, reltol 1e-5), sample 1 at
+ss_1p08V_m20C and vcm 0.6 V found no operating point: KLU's dynamic and true gmin stepping and source
+stepping failed, with a singular matrix at the internal node of a drawn resistor, and the transient fallback
+stopped on 'timestep too small'. With the sign-off's reltol 1e-4 the same sample converges by dynamic gmin
+stepping. Raising itl1 and itl6 to 1000, or gminsteps to 100, did not help; Sparse 1.3 found the point by
+dynamic gmin stepping and gave the figures that the numerical-error table in doc/corners.rst uses for that
+sample. The sign-off's settings are unchanged, since every sign-off run converges without the fallback.
+
+Residue after two overloads at the fast corner
+----------------------------------------------
+``make residues RESIDUE_CORNER=ff_1p32V_85C`` on the mended circuit decided 23 of the 24 residues right;
+-0.450293 V gave 128 (ideal 127, 0.75 LSB). The same sweep gave all 24 right at ss_1p08V_m20C and
+tt_1p20V_27C. Twenty-four adc_cosim frames at ff_1p32V_85C, 0.05 mV apart below the code edges at -0.45 V,
+0 V and +0.45 V, placed each edge where the code changes: 0.20 to 0.25 mV below its ideal place at mid-scale,
+0.15 to 0.20 mV below at +0.45 V and 0.30 to 0.35 mV below at -0.45 V. Most of the 0.29 mV margin of a
+0.25 LSB residue is taken by the drawn core's systematic offset, which the edge at mid-scale shows and which
+is largest at that corner (-0.19, -0.15 and -0.23 mV at tt, ss and ff at vcm 0.6 V in the offset bench
+without samples, run before the mend). The rest, about 0.1 mV at -0.45 V, comes after two
+decisions on overloads of the residue's own sign (-0.45 V, then -0.15 V after the MSB step), and the
+opposite history at +0.45 V gives back about 0.05 mV. The frame at -0.450293 V was not rerun with its nodes
+saved, so which part of the chain holds that history is not yet shown. Open item residue_after_two_overloads.
+
+Operating points found only by the transient fallback
+-----------------------------------------------------
+The offset bench compared the nodes of its first frame's operating point with the same nodes 45 ns later,
+but each later frame starts from an operating point of its own, and nothing checked how those were found.
+With 60 samples of seed 11 (KLU), sample 39 at ss_1p08V_m20C and vcm 0.6 and 0.65 V found the operating
+point of its fourth frame only after dynamic and true gmin stepping and source stepping had failed, by
+ngspice's transient fallback, and the run printed its figures as if nothing had happened. The bench now
+turns the fallback off (optran with a zero step), so such a run stops with an error and gives no value.
+Sparse 1.3 in place of KLU ran sample 39 through, and also sample 22, which had lost a search frame to a
+timestep too small at 5.6 ns, but it found no operating point in 16 of the 540 runs of seed 11 and 7 of the
+first 448 of seed 7, all at ss_1p08V_m20C, where KLU found every one of seed 7's; the bench keeps KLU, and
+the three runs of seed 11 stay open (offset_seed_operating_point).
