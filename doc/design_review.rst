@@ -265,7 +265,9 @@ the logic, and P2, P4 and P6 from a reading of the plan's Simulation cost sectio
        ff_1p32V_85C, vcm 0.6 V, run again with reltol 1e-5 and a 0.05 ns largest step moved no search
        result by more than 0.21 uV and no sigma by more than 0.02 %. Every recovery frame of 60 samples of
        seeds 7 and 11 finished. The bench now also voids a run whose operating point only the transient
-       fallback found; 3 runs of seed 11 at ss give no value (open item offset_seed_operating_point).
+       fallback found, and starts its bottom plates at the input level by nodeset, which the sign-off
+       seed's sample 20 at ss needed; 3 runs of seed 11 at ss, run before the nodeset, gave no value (open
+       item offset_seed_operating_point).
      - the numerical-error table and the offset-seed runs in doc/corners.rst; failure notes on the strobe
        breakpoint, the lost search frame and the transient fallback.
    * - W5

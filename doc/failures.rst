@@ -440,5 +440,14 @@ ngspice's transient fallback, and the run printed its figures as if nothing had 
 turns the fallback off (optran with a zero step), so such a run stops with an error and gives no value.
 Sparse 1.3 in place of KLU ran sample 39 through, and also sample 22, which had lost a search frame to a
 timestep too small at 5.6 ns, but it found no operating point in 16 of the 540 runs of seed 11 and 7 of the
-first 448 of seed 7, all at ss_1p08V_m20C, where KLU found every one of seed 7's; the bench keeps KLU, and
-the three runs of seed 11 stay open (offset_seed_operating_point).
+first 448 of seed 7, all at ss_1p08V_m20C, where KLU found every one of seed 7's; the bench keeps KLU.
+
+With the fallback off, 3 of the sign-off seed's 270 runs gave no value as well (sample 20 at ss_1p08V_m20C
+at each vcm, ``signoff sim signoff/banos.toml offset -j 8``), so the sign-off's offset rows had rested on
+points of the fallback there too. Their logs showed source stepping failing on a singular matrix at botn:
+with the sources stepped down, the tracking gates are off and the bottom plates float between their
+capacitor and open switches. A nodeset of 0.6 V on both bottom plates, the level at which the tracking
+switches hold them, let all three find every operating point without even gmin stepping, and left eight
+samples at tt_1p20V_27C and ff_1p32V_85C at the same residual to every printed digit. The bench now has
+that nodeset. Seeds 7 and 11 were run before it; the three runs of seed 11 stay open
+(offset_seed_operating_point) until they are run again.
