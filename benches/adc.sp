@@ -55,11 +55,12 @@ xleoc eoc 0 cparasitic c=10f
 * kit's psp models to nan, which every later fallback then starts from and fails on
 .options noopiter
 
-* gmin stepping from nothing stalls where the bias cell's reference turns on, and at the slow cold corner it
-* failed at some inputs. a nodeset near the cell's running point carries it across
-.nodeset v(xadc.xanalog.pbias)=0.63 v(xadc.xanalog.vlcm)=0.44 v(xadc.xanalog.xbias.ngate)=0.21
-+ v(xadc.xanalog.xbias.ndrain)=0.26 v(xadc.xanalog.xbias.nres)=0.064 v(xadc.xanalog.xbias.ncasc)=0.57
-+ v(xadc.xanalog.xbias.nstack)=0.25 v(xadc.xanalog.xbias.kick)=0.007
+* gmin stepping from nothing stalls where the bias cell's reference turns on. the nodeset holds the cell's
+* operating point at the slow cold corner, where it is hardest to reach; the typical corner's values, used
+* before, left the frame at ss 1.08 v -20 c and +0.5228 v with no operating point
+.nodeset v(xadc.xanalog.pbias)=0.48 v(xadc.xanalog.vlcm)=0.48 v(xadc.xanalog.xbias.ngate)=0.28
++ v(xadc.xanalog.xbias.ndrain)=0.32 v(xadc.xanalog.xbias.nres)=0.053 v(xadc.xanalog.xbias.ncasc)=0.71
++ v(xadc.xanalog.xbias.nstack)=0.32 v(xadc.xanalog.xbias.kick)=0.006
 
 .control
 set num_threads=1

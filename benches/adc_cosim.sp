@@ -142,10 +142,12 @@ xleoc eoc 0 cparasitic c=10f
 .options itl1=1000 itl6=1000
 .ic v(dec)=0
 
-* gmin stepping from nothing stalls where the bias cell's reference turns on, and at the slow cold corner it
-* failed at some inputs. a nodeset near the cell's running point carries it across
-.nodeset v(xanalog.pbias)=0.63 v(xanalog.vlcm)=0.44 v(xanalog.xbias.ngate)=0.21 v(xanalog.xbias.ndrain)=0.26
-+ v(xanalog.xbias.nres)=0.064 v(xanalog.xbias.ncasc)=0.57 v(xanalog.xbias.nstack)=0.25 v(xanalog.xbias.kick)=0.007
+* gmin stepping from nothing stalls where the bias cell's reference turns on. the nodeset holds the cell's
+* operating point at the slow cold corner, where it is hardest to reach; the typical corner's values, used
+* before, left the frame at ss 1.08 v -20 c and +0.5228 v with no operating point
+.nodeset v(xanalog.pbias)=0.48 v(xanalog.vlcm)=0.48 v(xanalog.xbias.ngate)=0.28
++ v(xanalog.xbias.ndrain)=0.32 v(xanalog.xbias.nres)=0.053 v(xanalog.xbias.ncasc)=0.71
++ v(xanalog.xbias.nstack)=0.32 v(xanalog.xbias.kick)=0.006
 
 .control
 set num_threads=1

@@ -451,3 +451,28 @@ switches hold them, let all three find every operating point without even gmin s
 samples at tt_1p20V_27C and ff_1p32V_85C at the same residual to every printed digit. The bench now has
 that nodeset. Seeds 7 and 11 were run before it; the three runs of seed 11 stay open
 (offset_seed_operating_point) until they are run again.
+
+Whole-ADC operating point at ss with the typical corner's nodeset
+-----------------------------------------------------------------
+The clean-clone run of ``.ci/run`` on commit 86ba345 ended SIGNOFF FAIL on codes_corners: the frame at
+ss_1p08V_m20C and +0.5228 V found no operating point (dynamic and true gmin stepping and source stepping
+failed, then the transient fallback), and the model bench lost the same frame. The nodeset on the bias
+cell, which the whole-ADC decks carry to cross the point where the reference turns on, held pbias at
+0.63 V and ngate at 0.21 V, which are the cell's values at the typical corner, not at the slow cold corner
+as its comment said (0.48 and 0.28 V there). The frames at ss had reached their points only by luck of the
+input: the mended switches of the W2 work shifted that luck, and the frame at tt_1p20V_27C and +0.2587 V
+already needed source stepping. With the nodeset at the ss values, the operating points of all fifteen
+locked frames (three corners, five inputs) were found by dynamic gmin stepping alone, in a run of ``op``
+on each frame's deck. The three whole-ADC decks (adc, adc_cosim, adc_step) carry the new nodeset.
+
+Singular-matrix warnings that gmin stepping recovers
+----------------------------------------------------
+In the same run the model bench stopped on its offset sample at ss_1p08V_m20C: the log held "singular
+matrix: check node n.xcmp.xm38.nsg13_lv_nmos#NOI", which the model's log scan counted as a failed run. KLU
+with the bottom-plate nodeset meets that singular matrix at a PSP noise node on the first Newton solve or
+inside dynamic gmin stepping, the stepping backs off and completes. That sample's residual (-0.1511 mV),
+gain and latch term were the same to every printed digit in runs without the nodeset and with Sparse 1.3,
+neither of which gives the warning. 22 of the sign-off's 270 offset runs show it.
+The model's scan now lets such a warning pass only when it falls in an operating-point search that ends in
+a completed stepping; a singular matrix in a transient, or in a search whose stepping fails, still voids
+the run (tests/test_blocks.py).

@@ -19,6 +19,47 @@ SIDES = ("p", "n")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|simulation\(s\) aborted",
                      re.IGNORECASE)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+STEPPING = re.compile(r"stepping (completed|failed)", re.IGNORECASE)
+TRANSIENT = re.compile(r"initial transient solution|transient op", re.IGNORECASE)
+RELOAD = re.compile(r"re-loads circuit", re.IGNORECASE)
+
+
+def first_failure(text):
+    """The first line of a log that voids its run, or None.
+
+    With klu, the first newton solve or one gmin step can meet a singular matrix at a psp noise node; the
+    stepping then backs off and completes, and that warning voids nothing. One that no completed stepping
+    follows does."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if not FAILURE.search(line):
+            continue
+        if SINGULAR.search(line) and not in_transient(lines[:index]) and stepping_completed(lines[index + 1:]):
+            continue
+        return line
+    return None
+
+
+def in_transient(lines):
+    """True when the last of these lines falls in a transient run rather than an operating point search."""
+    for line in reversed(lines):
+        if RELOAD.search(line) or STEPPING.search(line) or "starting" in line.lower():
+            return False
+        if TRANSIENT.search(line):
+            return True
+    return False
+
+
+def stepping_completed(lines):
+    """True when the operating point search that a warning falls in ends in a completed stepping."""
+    for line in lines:
+        if TRANSIENT.search(line) or RELOAD.search(line):
+            return False
+        outcome = STEPPING.search(line)
+        if outcome:
+            return outcome.group(1).lower() == "completed"
+    return False
 
 
 class SimulationError(Exception):
@@ -115,7 +156,7 @@ def simulate(bench, corner, folder, parameters=()):
         text = stream.read()
     if process.returncode != 0:
         raise SimulationError(f"{bench} at {corner.name}: ngspice exited with {process.returncode} (see {log})")
-    failure = next((line for line in text.splitlines() if FAILURE.search(line)), None)
+    failure = first_failure(text)
     if failure:
         raise SimulationError(f"{bench} at {corner.name}: {failure.strip()} (see {log})")
     figures = {}
