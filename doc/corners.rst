@@ -214,6 +214,16 @@ it ran on. Codes are given with the ideal code in parentheses.
    * - ``make fullscale-step`` on the final decks
      - extracted comparator (merged fingers) and latch, the mended circuit
      - 8 (8) then 1015 (1015), 0.033 LSB from the ideal, 1 run, 0 failed
+   * - the whole-ADC decks with the bias nodeset moved from the typical corner's values to the slow cold
+       corner's: ``op`` alone on each of the fifteen locked frames' decks of the sign-off run on commit
+       86ba345, then ``signoff sim signoff/banos.toml model`` and ``adc_cosim`` at ss_1p08V_m20C
+     - extracted comparator (merged fingers) and latch, the mended circuit
+     - With the old nodeset the frame at ss_1p08V_m20C and +0.5228 V found no operating point, and the one at
+       tt_1p20V_27C and +0.2587 V needed source stepping. With the new one dynamic gmin stepping found all
+       fifteen. The model bench at ss gave 67, 290, 513, 732 and 958 on transistors and in the model
+       (agreement 0 LSB); adc_cosim gave the same eight codes as before at the codes_overload and
+       codes_recovery inputs, with power within 0.01 %. make midscale, make fullscale-step and make residues
+       were not run again with the new nodeset
 
 Logic in co-simulation
 ----------------------

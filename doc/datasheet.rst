@@ -3,7 +3,7 @@ Datasheet
 
 Banos is a 10-bit, 1 MS/s differential SAR ADC on IHP SG13G2 with Vcm-based switching of a
 binary cap_cmim DAC and a comparator that cancels its own offset by output offset storage.
-Every figure below is from ``.ci/run on a clean clone of f152d33, signoff run signoff/banos.toml`` and was written by doc/datasheet.py. Circuit figures
+Every figure below is from ``.ci/run on a clean clone of 87ca310, signoff run signoff/banos.toml`` and was written by doc/datasheet.py. Circuit figures
 are from ngspice 45 on the kit's models, model figures from the real-number SystemVerilog model in
 Icarus with its figures taken from block simulations at the same corner, and logic figures from
 Icarus and OpenROAD. The source column names what was simulated.
@@ -121,27 +121,27 @@ the row names, the place of that figure, and the range of every figure of the ro
      - Source
    * - Residual comparator offset after cancellation, sigma, Vcm 0.55 to 0.65 V
      - at most 0.4
-     - 0.1077 mV
-     - ff_1p32V_85C vcm=0.55, sigma of 30 samples
-     - 0.07293 to 0.1077
+     - 0.1545 mV
+     - ss_1p08V_m20C vcm=0.65, sigma of 30 samples
+     - 0.09065 to 0.1545
      - extracted comparator core and latch
    * - Residual comparator offset after cancellation, sigma (stretch)
      - at most 0.2 (stretch)
-     - 0.1077 mV
-     - ff_1p32V_85C vcm=0.55, sigma of 30 samples
-     - 0.07293 to 0.1077
+     - 0.1545 mV
+     - ss_1p08V_m20C vcm=0.65, sigma of 30 samples
+     - 0.09065 to 0.1545
      - extracted comparator core and latch
    * - Comparator offset before cancellation, sigma (printed, not held)
      - printed only (stretch)
-     - 0.7444 mV
-     - ss_1p08V_m20C vcm=0.65, sigma of 30 samples
-     - 0.6586 to 0.7444
+     - 0.8815 mV
+     - ff_1p32V_85C vcm=0.65, sigma of 30 samples
+     - 0.7722 to 0.8815
      - extracted comparator core and latch
    * - Comparator input noise, an estimate from .noise
      - at most 250
-     - 87.65 uV
+     - 87.94 uV
      - ss_1p08V_m20C
-     - 60.92 to 87.65
+     - 67.11 to 87.94
      - extracted comparator core and latch
    * - Latch decision time at 1 mV latch input, slow and cold
      - at most 8
@@ -151,15 +151,15 @@ the row names, the place of that figure, and the range of every figure of the ro
      - extracted latch
    * - Preamplifier common-mode loop phase margin, each stage, in tracking and in decisions
      - at least 60
-     - 67.27 deg
-     - tt_1p20V_27C vcm=0.65
-     - 67.27 to 71.93
+     - 63.46 deg
+     - ss_1p08V_m20C vcm=0.65
+     - 63.46 to 66.29
      - extracted comparator core and latch
    * - Preamplifier common-mode start-up, from vdd at 90 % to within 10 mV of the operating point
      - at most 1000
-     - 595.2 ns
+     - 595.3 ns
      - ss_1p08V_m20C
-     - 310 to 595.2
+     - 310 to 595.3
      - extracted comparator core and latch, schematic bias
    * - Whole ADC on transistors, five DC inputs, code error at typical
      - at most 1
@@ -175,27 +175,27 @@ the row names, the place of that figure, and the range of every figure of the ro
      - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
    * - Total power from supply and references, 1 MS/s
      - at most 500
-     - 199.8 uW
+     - 200.1 uW
      - tt_1p20V_27C vin=0.2587
-     - 199 to 199.8
+     - 199.3 to 200.1
      - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
    * - Peak |DNL| on the model, kit cap_cmim matching, ten seeded draws
      - at most 0.5
-     - 0.1719 LSB
+     - 0.1875 LSB
      - tt_1p20V_27C sample 8
-     - 0.1093 to 0.1719
+     - 0.1249 to 0.1875
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - Peak |INL| on the model, kit cap_cmim matching, ten seeded draws
      - at most 1
-     - 0.2553 LSB
+     - 0.25 LSB
      - tt_1p20V_27C sample 7
-     - 0.1287 to 0.2553
+     - 0.1438 to 0.25
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - SNDR on the model (stretch)
      - at least 59 (stretch)
-     - 60.9 dB
+     - 60.87 dB
      - tt_1p20V_27C sample 7
-     - 60.9 to 61.22
+     - 60.87 to 61.18
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - Model codes against transistor codes, five DC inputs
      - at most 1
@@ -233,18 +233,18 @@ the row names, the place of that figure, and the range of every figure of the ro
      - tt_1p20V_27C
      - 0 to 0
      - sar_ctrl routed by the stock OpenROAD flow, slow and fast Liberty
-   * - Whole ADC on transistors, 1.5 LSB either side of +-0.3 V, code error at the slow cold corner
+   * - Whole ADC, analog blocks on transistors and the logic in Icarus, 1.5 LSB either side of +-0.3 V, code error at the slow cold corner
      - at most 2
      - 0.036 LSB
      - ss_1p08V_m20C vin=-0.3018
      - 0.036 to 0.036
-     - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
-   * - Whole ADC on transistors, 0.25 LSB from the code edge next to +-0.3 V, code error at the slow cold corner
+     - schematic
+   * - Whole ADC, analog blocks on transistors and the logic in Icarus, 0.25 LSB either side of the code edge at +-0.3 V, code error at the slow cold corner
      - at most 0.5
      - 0.25 LSB
-     - ss_1p08V_m20C vin=-0.299707
+     - ss_1p08V_m20C vin=-0.300293
      - 0.25 to 0.25
-     - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
+     - schematic
    * - Offset search decided inside its window, from a settled operating point, at every sample
      - at least 1
      - 1
@@ -257,7 +257,7 @@ Rows with no figure in this run: none.
 Power
 -----
 
-Mean over the 5 adc frames at tt_1p20V_27C of ``.ci/run on a clean clone of f152d33, signoff run signoff/banos.toml``, each source's frame
+Mean over the 5 adc frames at tt_1p20V_27C of ``.ci/run on a clean clone of 87ca310, signoff run signoff/banos.toml``, each source's frame
 average of abs(v i), so that a reference which sinks charge counts as a cost. The clock and
 reset sources drive the logic's inputs through 50 ohm, and what they deliver is counted.
 
@@ -269,17 +269,17 @@ reset sources drive the logic's inputs through 50 ohm, and what they deliver is 
    * - vdd
      - 194
    * - vrefp
-     - 0.676
+     - 0.704
    * - vrefn
-     - 0.225
+     - 0.237
    * - vcm
-     - 0.0865
+     - 0.152
    * - clk
      - 4.22
    * - rst
-     - 0.00895
+     - 0.00894
    * - total
-     - 199.4
+     - 199.7
 
 Noise
 -----
@@ -321,123 +321,123 @@ Every figure
      - Source
    * - offset_residual
      - tt_1p20V_27C vcm=0.55, sigma of 30 samples
-     - 0.084788 mV
+     - 0.10727 mV
      - extracted comparator core and latch
    * - offset_residual
      - tt_1p20V_27C vcm=0.6, sigma of 30 samples
-     - 0.080599 mV
+     - 0.11044 mV
      - extracted comparator core and latch
    * - offset_residual
      - tt_1p20V_27C vcm=0.65, sigma of 30 samples
-     - 0.078923 mV
+     - 0.1164 mV
      - extracted comparator core and latch
    * - offset_residual
      - ss_1p08V_m20C vcm=0.55, sigma of 30 samples
-     - 0.083891 mV
+     - 0.090649 mV
      - extracted comparator core and latch
    * - offset_residual
      - ss_1p08V_m20C vcm=0.6, sigma of 30 samples
-     - 0.072927 mV
+     - 0.098533 mV
      - extracted comparator core and latch
    * - offset_residual
      - ss_1p08V_m20C vcm=0.65, sigma of 30 samples
-     - 0.084993 mV
+     - 0.1545 mV
      - extracted comparator core and latch
    * - offset_residual
      - ff_1p32V_85C vcm=0.55, sigma of 30 samples
-     - 0.10767 mV
+     - 0.14097 mV
      - extracted comparator core and latch
    * - offset_residual
      - ff_1p32V_85C vcm=0.6, sigma of 30 samples
-     - 0.10503 mV
+     - 0.14165 mV
      - extracted comparator core and latch
    * - offset_residual
      - ff_1p32V_85C vcm=0.65, sigma of 30 samples
-     - 0.1016 mV
+     - 0.15061 mV
      - extracted comparator core and latch
    * - offset_residual_stretch
      - tt_1p20V_27C vcm=0.55, sigma of 30 samples
-     - 0.084788 mV
+     - 0.10727 mV
      - extracted comparator core and latch
    * - offset_residual_stretch
      - tt_1p20V_27C vcm=0.6, sigma of 30 samples
-     - 0.080599 mV
+     - 0.11044 mV
      - extracted comparator core and latch
    * - offset_residual_stretch
      - tt_1p20V_27C vcm=0.65, sigma of 30 samples
-     - 0.078923 mV
+     - 0.1164 mV
      - extracted comparator core and latch
    * - offset_residual_stretch
      - ss_1p08V_m20C vcm=0.55, sigma of 30 samples
-     - 0.083891 mV
+     - 0.090649 mV
      - extracted comparator core and latch
    * - offset_residual_stretch
      - ss_1p08V_m20C vcm=0.6, sigma of 30 samples
-     - 0.072927 mV
+     - 0.098533 mV
      - extracted comparator core and latch
    * - offset_residual_stretch
      - ss_1p08V_m20C vcm=0.65, sigma of 30 samples
-     - 0.084993 mV
+     - 0.1545 mV
      - extracted comparator core and latch
    * - offset_residual_stretch
      - ff_1p32V_85C vcm=0.55, sigma of 30 samples
-     - 0.10767 mV
+     - 0.14097 mV
      - extracted comparator core and latch
    * - offset_residual_stretch
      - ff_1p32V_85C vcm=0.6, sigma of 30 samples
-     - 0.10503 mV
+     - 0.14165 mV
      - extracted comparator core and latch
    * - offset_residual_stretch
      - ff_1p32V_85C vcm=0.65, sigma of 30 samples
-     - 0.1016 mV
+     - 0.15061 mV
      - extracted comparator core and latch
    * - offset_raw
      - tt_1p20V_27C vcm=0.55, sigma of 30 samples
-     - 0.68078 mV
+     - 0.81789 mV
      - extracted comparator core and latch
    * - offset_raw
      - tt_1p20V_27C vcm=0.6, sigma of 30 samples
-     - 0.68924 mV
+     - 0.82755 mV
      - extracted comparator core and latch
    * - offset_raw
      - tt_1p20V_27C vcm=0.65, sigma of 30 samples
-     - 0.69955 mV
+     - 0.83877 mV
      - extracted comparator core and latch
    * - offset_raw
      - ss_1p08V_m20C vcm=0.55, sigma of 30 samples
-     - 0.65857 mV
+     - 0.77221 mV
      - extracted comparator core and latch
    * - offset_raw
      - ss_1p08V_m20C vcm=0.6, sigma of 30 samples
-     - 0.68246 mV
+     - 0.80129 mV
      - extracted comparator core and latch
    * - offset_raw
      - ss_1p08V_m20C vcm=0.65, sigma of 30 samples
-     - 0.74439 mV
+     - 0.87254 mV
      - extracted comparator core and latch
    * - offset_raw
      - ff_1p32V_85C vcm=0.55, sigma of 30 samples
-     - 0.71596 mV
+     - 0.86173 mV
      - extracted comparator core and latch
    * - offset_raw
      - ff_1p32V_85C vcm=0.6, sigma of 30 samples
-     - 0.71758 mV
+     - 0.8637 mV
      - extracted comparator core and latch
    * - offset_raw
      - ff_1p32V_85C vcm=0.65, sigma of 30 samples
-     - 0.72964 mV
+     - 0.88147 mV
      - extracted comparator core and latch
    * - noise
      - tt_1p20V_27C
-     - 60.917 uV
+     - 67.106 uV
      - extracted comparator core and latch
    * - noise
      - ss_1p08V_m20C
-     - 87.647 uV
+     - 87.944 uV
      - extracted comparator core and latch
    * - noise
      - ff_1p32V_85C
-     - 69.77 uV
+     - 78.669 uV
      - extracted comparator core and latch
    * - decision_time
      - ss_1p08V_m20C
@@ -445,51 +445,51 @@ Every figure
      - extracted latch
    * - cmfb_phase_margin
      - tt_1p20V_27C vcm=0.55
-     - 70.62 deg
+     - 66.185 deg
      - extracted comparator core and latch
    * - cmfb_phase_margin
      - tt_1p20V_27C vcm=0.6
-     - 69.463 deg
+     - 65.65 deg
      - extracted comparator core and latch
    * - cmfb_phase_margin
      - tt_1p20V_27C vcm=0.65
-     - 67.271 deg
+     - 64 deg
      - extracted comparator core and latch
    * - cmfb_phase_margin
      - ss_1p08V_m20C vcm=0.55
-     - 70.04 deg
+     - 66.058 deg
      - extracted comparator core and latch
    * - cmfb_phase_margin
      - ss_1p08V_m20C vcm=0.6
-     - 69.537 deg
+     - 64.812 deg
      - extracted comparator core and latch
    * - cmfb_phase_margin
      - ss_1p08V_m20C vcm=0.65
-     - 67.404 deg
+     - 63.463 deg
      - extracted comparator core and latch
    * - cmfb_phase_margin
      - ff_1p32V_85C vcm=0.55
-     - 71.93 deg
+     - 66.29 deg
      - extracted comparator core and latch
    * - cmfb_phase_margin
      - ff_1p32V_85C vcm=0.6
-     - 70.522 deg
+     - 65.631 deg
      - extracted comparator core and latch
    * - cmfb_phase_margin
      - ff_1p32V_85C vcm=0.65
-     - 67.987 deg
+     - 63.726 deg
      - extracted comparator core and latch
    * - cmfb_startup
      - tt_1p20V_27C
-     - 367.05 ns
+     - 367.16 ns
      - extracted comparator core and latch, schematic bias
    * - cmfb_startup
      - ss_1p08V_m20C
-     - 595.19 ns
+     - 595.31 ns
      - extracted comparator core and latch, schematic bias
    * - cmfb_startup
      - ff_1p32V_85C
-     - 309.97 ns
+     - 310.05 ns
      - extracted comparator core and latch, schematic bias
    * - codes_typical
      - tt_1p20V_27C vin=-0.5213
@@ -573,27 +573,27 @@ Every figure
      - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
    * - power
      - tt_1p20V_27C vin=-0.5213
-     - 199.03 uW
-     - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
-   * - power
-     - tt_1p20V_27C vin=-0.2602
-     - 199.76 uW
-     - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
-   * - power
-     - tt_1p20V_27C vin=0.0011
      - 199.26 uW
      - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
    * - power
+     - tt_1p20V_27C vin=-0.2602
+     - 199.98 uW
+     - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
+   * - power
+     - tt_1p20V_27C vin=0.0011
+     - 199.58 uW
+     - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
+   * - power
      - tt_1p20V_27C vin=0.2587
-     - 199.77 uW
+     - 200.1 uW
      - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
    * - power
      - tt_1p20V_27C vin=0.5228
-     - 199.05 uW
+     - 199.37 uW
      - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
    * - dnl
      - tt_1p20V_27C sample 1
-     - 0.10932 LSB
+     - 0.12495 LSB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - dnl
      - tt_1p20V_27C sample 2
@@ -609,19 +609,19 @@ Every figure
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - dnl
      - tt_1p20V_27C sample 5
-     - 0.1406 LSB
+     - 0.15622 LSB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - dnl
      - tt_1p20V_27C sample 6
-     - 0.12501 LSB
+     - 0.14065 LSB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - dnl
      - tt_1p20V_27C sample 7
-     - 0.17186 LSB
+     - 0.17188 LSB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - dnl
      - tt_1p20V_27C sample 8
-     - 0.17188 LSB
+     - 0.1875 LSB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - dnl
      - tt_1p20V_27C sample 9
@@ -629,7 +629,7 @@ Every figure
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - dnl
      - tt_1p20V_27C sample 10
-     - 0.12498 LSB
+     - 0.14061 LSB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - inl
      - tt_1p20V_27C sample 1
@@ -641,11 +641,11 @@ Every figure
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - inl
      - tt_1p20V_27C sample 3
-     - 0.21225 LSB
+     - 0.19663 LSB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - inl
      - tt_1p20V_27C sample 4
-     - 0.20312 LSB
+     - 0.1875 LSB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - inl
      - tt_1p20V_27C sample 5
@@ -653,11 +653,11 @@ Every figure
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - inl
      - tt_1p20V_27C sample 6
-     - 0.21055 LSB
+     - 0.18673 LSB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - inl
      - tt_1p20V_27C sample 7
-     - 0.25533 LSB
+     - 0.25 LSB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - inl
      - tt_1p20V_27C sample 8
@@ -665,7 +665,7 @@ Every figure
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - inl
      - tt_1p20V_27C sample 9
-     - 0.12867 LSB
+     - 0.1438 LSB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - inl
      - tt_1p20V_27C sample 10
@@ -673,43 +673,43 @@ Every figure
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - sndr_stretch
      - tt_1p20V_27C sample 1
-     - 61.22 dB
+     - 61.175 dB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - sndr_stretch
      - tt_1p20V_27C sample 2
-     - 61.138 dB
+     - 61.121 dB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - sndr_stretch
      - tt_1p20V_27C sample 3
-     - 61.089 dB
+     - 61.055 dB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - sndr_stretch
      - tt_1p20V_27C sample 4
-     - 61.146 dB
+     - 61.116 dB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - sndr_stretch
      - tt_1p20V_27C sample 5
-     - 61.186 dB
+     - 61.167 dB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - sndr_stretch
      - tt_1p20V_27C sample 6
-     - 61.118 dB
+     - 61.109 dB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - sndr_stretch
      - tt_1p20V_27C sample 7
-     - 60.904 dB
+     - 60.874 dB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - sndr_stretch
      - tt_1p20V_27C sample 8
-     - 61.017 dB
+     - 61.006 dB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - sndr_stretch
      - tt_1p20V_27C sample 9
-     - 61.217 dB
+     - 61.175 dB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - sndr_stretch
      - tt_1p20V_27C sample 10
-     - 61.131 dB
+     - 61.096 dB
      - model: DAC schematic by .ac at the sample's draw, comparator noise from the extracted core
    * - model_agreement
      - tt_1p20V_27C
@@ -746,27 +746,35 @@ Every figure
    * - codes_overload
      - ss_1p08V_m20C vin=-0.3018
      - 0.036 LSB
-     - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
+     - schematic
    * - codes_overload
      - ss_1p08V_m20C vin=-0.2982
      - 0.036 LSB
-     - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
+     - schematic
    * - codes_overload
      - ss_1p08V_m20C vin=0.2982
      - 0.036 LSB
-     - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
+     - schematic
    * - codes_overload
      - ss_1p08V_m20C vin=0.3018
      - 0.036 LSB
-     - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
+     - schematic
+   * - codes_recovery
+     - ss_1p08V_m20C vin=-0.300293
+     - 0.24997 LSB
+     - schematic
    * - codes_recovery
      - ss_1p08V_m20C vin=-0.299707
      - 0.24997 LSB
-     - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
+     - schematic
    * - codes_recovery
      - ss_1p08V_m20C vin=0.299707
      - 0.24997 LSB
-     - transistors: extracted core, schematic DAC, switches, bias, synthesised logic
+     - schematic
+   * - codes_recovery
+     - ss_1p08V_m20C vin=0.300293
+     - 0.24997 LSB
+     - schematic
    * - offset_decided
      - tt_1p20V_27C vcm=0.55, mean of 30 samples
      - 1

@@ -251,11 +251,12 @@ the logic, and P2, P4 and P6 from a reading of the plan's Simulation cost sectio
      - The sign-off's runs added up to about 470 CPU minutes, past 120 minutes of wall time on a 4-core
        machine.
      - serious
-     - Held to 360 CPU minutes by the plan's cost table, about 351 by the README's measured items. The
-       own rows' frames run the logic in Icarus (adc_cosim, about 1 CPU minute a frame against 6.5 to
-       7.3), and the latch fault is no longer aimed at the offset rows twice. KLU could not find the whole-ADC operating point, so those decks keep
-       Sparse 1.3 (failure note on KLU).
-     - .ci/run prints the CPU time of its child processes beside its wall time; the README's run times.
+     - Held to 360 CPU minutes by the plan's cost table. The own rows' frames run the logic in Icarus
+       (adc_cosim, 0.8 CPU minutes a frame against 6.1 on transistors), the offset bench takes eight frames a
+       sample, and the latch fault is no longer aimed at the offset rows twice. KLU could not find the
+       whole-ADC operating point, so those decks keep Sparse 1.3 (failure note on KLU).
+     - .ci/run prints the CPU time of its child processes beside its wall time: 332.0 CPU minutes and
+       3570 s on a clean clone of 87ca310 on 8 cores; the README's run times give each item.
    * - W4
      - A 3 ns recovery step in place of 1 ns moved two offset samples by up to 0.2 mV, against a sigma of
        about 0.1 mV, and 3 of 540 recovery frames of seed 7 aborted with 'Timestep too small'.

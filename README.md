@@ -25,51 +25,51 @@ from its Magic extraction in every bench that holds it. Its layout is shown in d
 
 ## Results
 
-Every row below is from the run of `.ci/run` on a clean clone of commit f152d33 (`signoff run
+Every row below is from the run of `.ci/run` on a clean clone of commit 87ca310 (`signoff run
 signoff/banos.toml`, SIGNOFF OPEN, whose one open item is the listed fault miss latch_tail_phase, and
 `signoff run signoff/comparator.toml`, SIGNOFF PASS). Every row of the specification was met. Circuit
 figures are from ngspice 45 on the kit's models, with the comparator and the latch as their Magic extractions
-(the comparator's with its parallel fingers merged) and the rest as schematics with estimated wire loads.
-Model figures are from the real-number model in Icarus, with its figures taken from block simulations on
-the same netlists at the same corner. Offsets are the sigma of 30 fixed-seed mismatch samples at each corner
-and vcm, and the model's linearity rows take ten seeded cap_cmim draws at tt_1p20V_27C.
+(the comparator's with its parallel fingers merged) and the bias block, the switches, the DAC, the kit's flop
+and the logic cells as schematics with estimated wire loads, which is why signoff labels the rows "met on
+the schematic". Model figures are from the real-number model in Icarus, with its figures taken from block
+simulations on the same netlists at the same corner. Offsets are the sigma of 30 fixed-seed mismatch samples
+at each corner and vcm, and the model's linearity rows take ten seeded cap_cmim draws at tt_1p20V_27C.
 
 | Row | Limit | Result | Worst at | Source, bench |
 |---|---|---|---|---|
-| Residual comparator offset after cancellation, sigma, vcm 0.55 to 0.65 V | 0.4 mV (stretch 0.2) | 0.108 mV (0.073 to 0.108) | ff_1p32V_85C, vcm 0.55 V | extracted, offset |
-| Offset before cancellation, sigma (printed only) | | 0.66 to 0.74 mV | | extracted, offset |
-| Offset searches that decided from a settled operating point (own row offset_decided) | every sample | 30 of 30 at every corner and vcm | | extracted, offset |
-| Comparator input noise, estimate from .noise, latch term included | 250 uV | 87.6 uV (60.9 to 87.6) | ss_1p08V_m20C | extracted, noise |
-| Latch decision time at 1 mV | 8 ns | 4.70 ns | ss_1p08V_m20C | extracted latch, latch |
-| CMFB loop phase margin, both stages, tracking and decisions | 60 deg | 67.3 deg (67.3 to 71.9) | tt_1p20V_27C, vcm 0.65 V | extracted, cmfb |
-| CMFB start-up from 0 V | 1000 ns | 595 ns (310 to 595) | ss_1p08V_m20C | extracted, startup |
-| Code error at typical, five DC inputs | 1 LSB | 0.561 LSB | tt_1p20V_27C, vin 0.0011 V | extracted core, adc |
-| Code error at every corner, five DC inputs | 2 LSB | 0.561 LSB | every corner, vin 0.0011 V | extracted core, adc |
-| Code error 1.5 LSB either side of +-0.3 V (own row codes_overload) | 2 LSB | 0.036 LSB, every code ideal | ss_1p08V_m20C | extracted core, adc |
-| Code error 0.25 LSB from the code edge at +-0.3 V (own row codes_recovery) | 0.5 LSB | 0.250 LSB, both codes ideal | ss_1p08V_m20C | extracted core, adc |
-| Power from supply, references, clock and reset, 1 MS/s | 500 uW | 199.8 uW | tt_1p20V_27C, vin 0.2587 V | extracted core, adc |
-| Peak DNL, histogram of a ramp, 64 conversions a code | 0.5 LSB | 0.172 LSB (0.109 to 0.172) | sample 8, code 512 | model, linearity |
-| Peak INL, end-point | 1 LSB | 0.255 LSB (0.129 to 0.255) | sample 7, code 349 | model, linearity |
+| Residual comparator offset after cancellation, sigma, vcm 0.55 to 0.65 V | 0.4 mV (stretch 0.2) | 0.155 mV (0.091 to 0.155) | ss_1p08V_m20C, vcm 0.65 V | extracted core, schematic bias and switch, offset |
+| Offset before cancellation, sigma (printed only) | | 0.77 to 0.88 mV | | extracted core, offset |
+| Offset searches that decided from a settled operating point (own row offset_decided) | every sample | 30 of 30 at every corner and vcm | | extracted core, offset |
+| Comparator input noise, estimate from .noise, latch term included | 250 uV | 87.9 uV (67.1 to 87.9) | ss_1p08V_m20C | extracted core, schematic bias, noise |
+| Latch decision time at 1 mV | 8 ns | 4.70 ns | ss_1p08V_m20C | extracted latch, schematic bias and flop, latch |
+| CMFB loop phase margin, both stages, tracking and decisions | 60 deg | 63.5 deg (63.5 to 66.3) | ss_1p08V_m20C, vcm 0.65 V | extracted core, cmfb |
+| CMFB start-up from 0 V | 1000 ns | 595 ns (310 to 595) | ss_1p08V_m20C | extracted core, schematic bias, startup |
+| Code error at typical, five DC inputs | 1 LSB | 0.561 LSB | tt_1p20V_27C, vin 0.0011 V | extracted core, schematic DAC, switches, bias, logic on transistors, adc |
+| Code error at every corner, five DC inputs | 2 LSB | 0.561 LSB | every corner, vin 0.0011 V | as above, adc |
+| Code error 1.5 LSB either side of +-0.3 V (own row codes_overload) | 2 LSB | 0.036 LSB, every code ideal | ss_1p08V_m20C | analog part as above, logic in Icarus, adc_cosim |
+| Code error 0.25 LSB either side of the code edge at +-0.3 V (own row codes_recovery, four inputs) | 0.5 LSB | 0.250 LSB, every code ideal | ss_1p08V_m20C | analog part as above, logic in Icarus, adc_cosim |
+| Power from supply, references, clock and reset, 1 MS/s | 500 uW | 200.1 uW | tt_1p20V_27C, vin 0.2587 V | as codes, adc |
+| Peak DNL, histogram of a ramp, 64 conversions a code | 0.5 LSB | 0.188 LSB (0.125 to 0.188) | sample 8 | model, DAC schematic by .ac, linearity |
+| Peak INL, end-point | 1 LSB | 0.250 LSB (0.144 to 0.250) | sample 7 | model, linearity |
 | SNDR, coherent sine at -0.5 dBFS (stretch) | 59 dB | 60.9 dB (60.9 to 61.2) | sample 7 | model, linearity |
-| Model codes against transistor codes, five DC inputs | 1 LSB | 0 LSB at every corner | | model and extracted core, model |
+| Model codes against transistor codes, five DC inputs | 1 LSB | 0 LSB at every corner | | model and transistors, model |
 | SAR bench, failed checks | 0 | 0 of 61263 checks | | RTL with the model, sar |
 | Reset test, output bits at x or z | 0 | 0 | | RTL with the kit's cell models, reset |
 | Flow slack, worst setup and hold at slow and fast, 5 % derate | 0 ns | +0.129 ns (hold at fast) | fast | routed sar_ctrl, flow |
 | Flow routing DRC and antenna violations | 0 | 0 | | routed sar_ctrl, flow |
-| Comparator input noise on the drawn core (signoff/comparator.toml, with DRC, LVS and extraction) | 250 uV | 87.5 uV (61.2 to 87.5) | ss_1p08V_m20C | extracted per finger, noise |
-
-Since that run the own rows codes_overload and codes_recovery run on the adc_cosim bench, with the logic
-in Icarus, which gave the transistor logic's codes at the six inputs of both rows and at the two residues of W2
-(doc/corners.rst, Long runs).
+| Comparator input noise on the drawn core (signoff/comparator.toml, with DRC, LVS and extraction) | 250 uV | 88.2 uV (67.0 to 88.2) | ss_1p08V_m20C | extracted per finger, noise |
 
 The codes at every corner are 67, 290, 513, 732 and 958 for the five inputs, against the ideal 67, 289, 512,
-732 and 958: the drawn core's systematic offset (-0.19, -0.15 and -0.23 mV at tt, ss and ff at vcm 0.6 V)
-moves the two inputs that lie closest to a code edge by one code, and the model, which takes that offset from
-the offset bench, gives the same codes. Averaged over the five frames at tt_1p20V_27C, the power is 194 uW from vdd, 0.68 uW
-from vrefp, 0.23 uW from vrefn, 0.09 uW from vcm and 4.22 uW from the clock source, each counted as a cost
-whichever way its charge flows. The gate-to-gate gain G is 33.0, 39.3 and 43.0 at ff, tt and ss (noise bench). With 60 samples of
-another seed (`make offset-seed`, doc/corners.rst) the residual sigma is at most 0.128 mV (ff), but 3 of the
-540 runs lost their recovery frame after the search, which is an open item.
+732 and 958: the drawn core's systematic offset (-0.19, -0.15 and -0.25 mV at tt, ss and ff at vcm 0.6 V,
+from the model bench's offset runs) moves the two inputs that lie closest to a code edge by one code, and
+the model, which takes that offset from the offset bench, gives the same codes. The worst residual offset
+was 0.108 mV in the run on commit f152d33; the recovery mend of design review W2 and the offset bench's
+changes of W4 came in since, and it is now 0.155 mV, under the stretch limit. Averaged over the five frames at tt_1p20V_27C, the power is 194 uW from vdd,
+0.70 uW from vrefp, 0.24 uW from vrefn, 0.15 uW from vcm and 4.22 uW from the clock source, each counted as
+a cost whichever way its charge flows. The gate-to-gate gain G is 33.0, 39.3 and 43.0 at ff, tt and ss
+(noise bench). With 60 samples of another seed (`make offset-seed`, doc/corners.rst) the residual sigma
+is at most 0.128 mV (ff); of those runs, made before the offset bench's nodeset on the bottom plates,
+3 of the 540 runs of seed 11 gave no value, which is an open item.
 
 Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which
 `.ci/run` prints. The datasheet (doc/datasheet.rst) lists every figure with its run, corner and source,
@@ -211,30 +211,33 @@ within 2 LSB of mid-scale at tt) and `make offset-seed` (the offset rows with 60
 
 ## Run times
 
-One whole-ADC frame on the extracted core (1.16 us of transient with a 2 ns largest step, stopped 35 ns
-after eoc, one thread) takes 392 to 439 CPU-s at tt_1p20V_27C, 400 to 407 at ss_1p08V_m20C and 398 at
-ff_1p32V_85C (`signoff sim` of the adc bench, one run a core, with the machine's other cores busy). With
-the logic in Icarus (adc_cosim) a frame at ss_1p08V_m20C takes 58 CPU-s. KLU finds no operating point in
-the whole-ADC decks (doc/failures.rst), so they keep Sparse 1.3. The table gives each item of the sign-off
-of both configurations from runs of the current decks, with its number of runs in CI.
+The clean-clone run of `.ci/run` on commit 87ca310, on this machine's 8 cores, took 3570 s of wall time and
+printed 332.0 CPU-minutes (user and system time of its children), within the 360 that a 4-core machine
+gives in 90 minutes. The table splits that time by item from a poll of every process's CPU time each 0.5 s
+during the same run, which misses processes shorter than 0.5 s: the poll's items add up to 330.3 minutes.
+For the last 20 minutes of the run, while only the fault latch_tail_phase was running, `make offset-seed
+SEED=11` ran beside it in another copy on six cores; that fault's reruns took 19.7 CPU-minutes against 19.5
+in a run on commit 86ba345 that had the machine to itself.
 
-| Item | Runs | CPU minutes | Measured by |
-|---|---|---|---|
-| frames of the locked rows codes_typical, codes_corners, power | 15 | 101 | one frame at each corner as above, mean 405 s |
-| frames of the model bench, and its block simulations | 15, 3 x 3 | 103 | frames as above; at each corner the noise bench (7 s), an offset sample (taken at 18 s) and cdac_caps (not timed, under 10 s) |
-| frames of the own rows codes_overload and codes_recovery | 6 (8 with two more recovery inputs) | 6 (8) | 463 CPU-s for eight adc_cosim frames at ss_1p08V_m20C |
-| offset bench, 30 samples at three corners and three vcm | 270 | 82 | taken from the 8-frame offset bench at 18 CPU-s a sample, not measured here |
-| linearity and the fault cdac_msb_unit | 20 samples | 21 | 126 CPU-s for two samples at tt_1p20V_27C |
-| fault latch_tail_phase on the offset rows, with its rebuild | 270 | 24 | 10.4 CPU-s for two samples of the dead latch at ss_1p08V_m20C, 4 CPU-s for `make layout extracted` |
-| latch bench, its row and the faults latch_tail_phase_decision and latch_sr_hold | 3 | 6.4 | 127 CPU-s at ss_1p08V_m20C |
-| startup, cmfb (three vcm) and noise (both configurations) at three corners | 3, 9, 6 | 4.5 | 36, 40 and 7 CPU-s at ss_1p08V_m20C |
-| sar and reset benches and the fault sar_code_early | 3 | 0.1 | 1.5 and 1.1 CPU-s |
-| flow | 1 | 1.5 | 88 CPU-s for `signoff sim` of the flow bench, which runs on two cores |
-| builds, DRC, LVS and extraction of comparator.toml, its layout fault | | 1 | 5 CPU-s for `make rtl layout extracted`, 16 CPU-s for drc, lvs and pex |
-| sum | | about 351 (353) | |
+| Item | Runs | CPU minutes |
+|---|---|---|
+| frames of the locked rows codes_typical, codes_corners and power, logic on transistors | 15 | 92.1 |
+| model bench: its five frames at each corner, logic on transistors, and its block simulations (cdac_caps, an offset run, the noise bench) | 15 frames, 9 block runs | 96.0 |
+| frames of the own rows codes_overload and codes_recovery, logic in Icarus (adc_cosim) | 8 | 6.4 |
+| offset bench, 30 samples at three corners and three vcm | 270 | 82.5 |
+| linearity and the fault cdac_msb_unit | 2 x 10 samples | 19.3 |
+| fault latch_tail_phase on the offset rows, with its rebuild | 270 | 19.7 |
+| latch bench and the faults latch_tail_phase_decision and latch_sr_hold | 3 | 6.3 |
+| startup, cmfb (three vcm) and noise (both configurations) at three corners | 3, 9, 6 | 3.2 |
+| sar and reset benches and the fault sar_code_early | 3 | under 0.1 |
+| flow | 1 | 1.1 |
+| builds, DRC, LVS and extraction, pytest, the project's rule checks and signoff itself | | 3.8 |
+| sum of the poll | | 330.3 |
 
-The sum stays under the 360 CPU minutes that a 4-core machine gives in 90 minutes, with little margin.
-The frames of the locked rows and of the model bench hold 204 of it, and stay on transistor logic so that
-a slip of the synthesised netlist at a corner still shows. pytest and the project's own rule checks were
-not timed. Before these changes the clean-clone run of `.ci/run` on commit f152d33 took 4626 s of wall time
-on 8 cores.
+The costliest bench is the model bench (96.0 CPU-minutes), and a whole-ADC frame with the logic on
+transistors takes 6.1 CPU-minutes on average (1.16 us of transient with a 2 ns largest step, stopped 35 ns
+after eoc, one thread), against 0.8 with the logic in Icarus. The bench that holds the run longest in wall
+time is the fault latch_tail_phase, whose 270 short offset runs signoff makes one after another (21 minutes).
+The frames of the locked rows and of the model bench hold 188 of the 332 minutes, and stay on transistor
+logic so that a slip of the synthesised netlist at a corner still shows. KLU finds no operating point in the
+whole-ADC decks (doc/failures.rst), so they keep Sparse 1.3.
