@@ -163,7 +163,7 @@ it ran on. Codes are given with the ideal code in parentheses.
      - 256 (256) and 767 (767), 0.25 LSB each
    * - ``codes_recovery`` points, -0.300293, -0.299707, +0.299707 and +0.300293 V at ss_1p08V_m20C
      - extracted comparator (merged fingers) and latch, 7 um lead capacitors in preamp1 and 5 um in
-       preamp2, vcm switches three times as wide (the third try in doc/failures.rst, not kept)
+       preamp2, vcm switches three times as wide (doc/failures.rst, smaller lead capacitors; the final design has 8 um and 5 um)
      - 255 (255), 256 (256), 767 (767) and 768 (768), 0.25 LSB each; with the 14 um and 10 um lead
        capacitors and the first vcm switches +0.300293 V had given 767 and -0.300293 V 256
    * - adc bench after the top level was split into adc_analog and adc, tt_1p20V_27C at 0.2587 V and

@@ -311,15 +311,15 @@ switch width alone cannot mend it.
 
 Second mend, no CMFB lead capacitors
 ------------------------------------
-Without the lead capacitors and with twice the vcm switch width, the latch input at the strobe was within
-0.3 mV of its settled value. The common-mode loops lost their margin, as the earlier note on the decision
-state found: Tian's injection at ss_1p08V_m20C and vcm 0.65 V gave 42.9 and 46.6 degrees in the decisions,
-against 67.4 and 69.5 with the capacitors. Not kept.
+With no lead capacitors and the vcm switches twice as wide, the latch input at the strobe came within
+0.3 mV of its settled value, but the common-mode loops lost their margin, as the earlier note on the
+decision state found: Tian's injection at ss_1p08V_m20C and vcm 0.65 V gave 42.9 and 46.6 degrees in the
+decisions, against 67.4 and 69.5 with the capacitors. The lead capacitors therefore stay.
 
 Smaller lead capacitors and wider vcm switches
 ----------------------------------------------
-The third try made the lead capacitors 7 um and 5 um squares in place of 14 um and 10 um, in the schematic
-and the drawing alike, and the vcm switches three times as wide. On the short deck at ss_1p08V_m20C the
+Lead capacitors of 7 um and 5 um squares in place of 14 um and 10 um, in the schematic and the drawing
+alike, with the vcm switches three times as wide: on the short deck at ss_1p08V_m20C the
 latch input at the strobe after the MSB step was +21.7 mV against about +18.6 mV settled at +0.300293 V,
 and every 0.25 LSB residue of either sign after the overloads at +-0.15, +-0.3 and +-0.45 V was decided
 right, the closest with 3.1 mV at the latch input. Half-area capacitors with four times the width left
